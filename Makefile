@@ -9,9 +9,9 @@ STAGE := $(PY) -m opwor.stage
 
 export PDK_ROOT
 
-.PHONY: all check tools venv gds lef extract views test signoff pending clean
+.PHONY: all check tools venv gds lef extract char lib verilog views test signoff pending clean
 
-all: tools venv gds lef extract
+all: tools venv gds lef extract char lib verilog
 
 check: all test signoff pending
 
@@ -39,9 +39,22 @@ lef: gds
 extract: gds
 	$(STAGE) extraction signoff extract signoff/opwor.toml
 
-# copy the built LEF over the committed views
-views: lef
+# characterise the extracted netlists at every corner
+char: extract
+	$(STAGE) characterisation $(PY) -m opwor.char $(CELLS)
+
+lib: char
+	$(STAGE) liberty $(PY) -m opwor.char.liberty $(CELLS)
+
+verilog: lib
+	$(STAGE) verilog $(PY) -m opwor.views.verilog --lib-dir build/lib $(CELLS)
+
+# copy the built views over the committed ones
+views: lef lib verilog
 	cp build/lef/*.lef lef/
+	mkdir -p lib verilog
+	cp build/lib/*.lib lib/
+	cp build/verilog/*.v verilog/
 
 test: venv extract
 	$(STAGE) tests $(PY) -m pytest tests

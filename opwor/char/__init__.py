@@ -1,0 +1,1 @@
+"""Opwor characteriser."""

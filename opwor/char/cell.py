@@ -1,0 +1,137 @@
+"""Characterisation description of a cell."""
+
+import math
+import re
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from opwor.char.logic import Function, FunctionError
+from opwor.template import ROOT
+
+KINDS = ("combinational", "precharged", "passive")
+SUPPLIES = ("VDD", "VSS")
+
+
+class CellError(Exception):
+    pass
+
+
+@dataclass
+class Cell:
+    name: str
+    kind: str
+    ports: list
+    outputs: dict
+    clock: str = None
+    slews: list = field(default_factory=list)
+    loads: list = field(default_factory=list)
+    area: float = 0.0
+    schematic: Path = None
+
+    @property
+    def inputs(self):
+        return [port for port in self.ports if port not in self.outputs and port not in SUPPLIES]
+
+    @property
+    def used(self):
+        names = set()
+        for function in self.outputs.values():
+            names.update(function.names)
+        return [port for port in self.inputs if port in names]
+
+    @property
+    def passthrough(self):
+        return [port for port in self.inputs if port not in self.used]
+
+    @property
+    def data(self):
+        return [port for port in self.used if port != self.clock]
+
+
+def subckt_ports(path, name):
+    try:
+        text = Path(path).read_text()
+    except FileNotFoundError:
+        raise CellError(f"{name}: schematic {path} is missing") from None
+
+    # join continuation lines, then find the subckt
+    text = re.sub(r"\n\+", " ", text)
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == name:
+            return [word for word in words[2:] if "=" not in word]
+    raise CellError(f"{name}: {path} has no .subckt {name}")
+
+
+def lef_area(path, name):
+    try:
+        text = Path(path).read_text()
+    except FileNotFoundError:
+        raise CellError(f"{name}: LEF {path} is missing") from None
+    match = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", text, re.MULTILINE)
+    if not match:
+        raise CellError(f"{name}: {path} has no SIZE")
+    return round(float(match.group(1)) * float(match.group(2)), 4)
+
+
+def numbers(data, key, name, unit, low, high):
+    values = data.get(key)
+    if not isinstance(values, list) or len(values) < 2:
+        raise CellError(f"{name}: {key} must list at least two values in {unit}")
+    for value in values:
+        if not isinstance(value, (int, float)) or not math.isfinite(value) or not low <= value <= high:
+            raise CellError(f"{name}: {key} holds {value!r}, outside {low} to {high} {unit}")
+    if sorted(values) != values or len(set(values)) != len(values):
+        raise CellError(f"{name}: {key} must rise strictly")
+    return [float(value) for value in values]
+
+
+def load(name, root=ROOT):
+    folder = Path(root) / "cells" / name
+    path = folder / "char.toml"
+    try:
+        data = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise CellError(f"{name}: {path} is missing") from None
+    except tomllib.TOMLDecodeError as error:
+        raise CellError(f"{name}: {path}: {error}") from None
+
+    # kind and ports
+    kind = data.get("kind")
+    if kind not in KINDS:
+        raise CellError(f"{name}: kind {kind!r} is not one of {', '.join(KINDS)}")
+    schematic = folder / f"{name}.spice"
+    ports = subckt_ports(schematic, name)
+    for supply in SUPPLIES:
+        if supply not in ports:
+            raise CellError(f"{name}: the schematic has no {supply} port")
+
+    # output functions
+    outputs = {}
+    for output, text in data.get("outputs", {}).items():
+        if output not in ports:
+            raise CellError(f"{name}: output {output} is not a port")
+        try:
+            function = Function(text)
+        except FunctionError as error:
+            raise CellError(f"{name}: output {output}: {error}") from None
+        for pin in function.names:
+            if pin not in ports or pin in SUPPLIES or pin in data.get("outputs", {}):
+                raise CellError(f"{name}: output {output} reads {pin}, which is not an input port")
+        outputs[output] = function
+    if kind != "passive" and not outputs:
+        raise CellError(f"{name}: a {kind} cell needs outputs")
+
+    # clock of a precharged cell
+    clock = data.get("clock")
+    if kind == "precharged":
+        if not clock or not all(clock in function.names for function in outputs.values()):
+            raise CellError(f"{name}: a precharged cell needs a clock that every output reads")
+
+    cell = Cell(name=name, kind=kind, ports=ports, outputs=outputs, clock=clock, schematic=schematic)
+    if kind != "passive":
+        cell.slews = numbers(data, "slews_ns", name, "ns", 0.005, 5.0)
+        cell.loads = numbers(data, "loads_pf", name, "pF", 0.0001, 2.0)
+    cell.area = lef_area(Path(root) / "lef" / f"{name}.lef", name)
+    return cell

@@ -1,0 +1,85 @@
+"""Parallel ngspice runs, one folder and one thread each."""
+
+import os
+import queue
+import re
+import shutil
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+# ngspice reports these and keeps going, so the output is read for them wherever they stand.
+FATAL = re.compile(
+    r"error|can't find|could not find|not found|timestep too small|singular matrix|"
+    r"no such vector|unknown (?:parameter|model|subckt)|aborted|fatal",
+    re.IGNORECASE,
+)
+
+# Hang guard for one deck; a deck that hits it fails.
+TIMEOUT_S = 600
+
+
+class RunError(Exception):
+    pass
+
+
+def spiceinit(osdi_lines):
+    return "\n".join(["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"] + osdi_lines) + "\n"
+
+
+def fatal_lines(text):
+    return [line.strip() for line in text.splitlines() if FATAL.search(line)]
+
+
+class Pool:
+    """Runs decks in worker folders, as many at once as there are workers."""
+
+    def __init__(self, root, osdi_lines, workers=None):
+        self.root = Path(root)
+        self.workers = workers or os.cpu_count() or 1
+        self.folders = queue.Queue()
+        self.count = 0
+        if self.root.exists():
+            shutil.rmtree(self.root)
+        for index in range(self.workers):
+            folder = self.root / f"worker{index}"
+            folder.mkdir(parents=True)
+            (folder / ".spiceinit").write_text(spiceinit(osdi_lines))
+            self.folders.put(folder)
+
+    def run(self, job):
+        """Run one job: a deck with its runs; returns the folder's result files by run key."""
+        folder = self.folders.get()
+        try:
+            for stale in folder.glob("run*.txt"):
+                stale.unlink()
+            deck = folder / "deck.sp"
+            deck.write_text(job.deck)
+            try:
+                result = subprocess.run(
+                    ["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=TIMEOUT_S
+                )
+            except subprocess.TimeoutExpired:
+                raise RunError(f"{job.name}: ngspice passed {TIMEOUT_S} s") from None
+            output = result.stdout + result.stderr
+            (folder / "deck.out").write_text(output)
+
+            # fail on exit code or fatal lines
+            if result.returncode != 0:
+                raise RunError(f"{job.name}: ngspice exited {result.returncode}: {tail(output)}")
+            fatal = fatal_lines(output)
+            if fatal:
+                raise RunError(f"{job.name}: ngspice reported {fatal[0]!r}")
+            return job.collect(folder, output)
+        finally:
+            self.folders.put(folder)
+
+    def map(self, jobs):
+        jobs = list(jobs)
+        self.count += sum(job.transients for job in jobs)
+        with ThreadPoolExecutor(max_workers=self.workers) as executor:
+            return list(executor.map(self.run, jobs))
+
+
+def tail(text, count=5):
+    return " | ".join(text.strip().splitlines()[-count:])

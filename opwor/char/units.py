@@ -1,0 +1,48 @@
+"""Range checks that catch a unit slip."""
+
+import math
+
+# Liberty units: ns, pF, pJ and nW. A figure outside its range is far more
+# likely a slip of units (s for ns, fF for pF) than a real value.
+RANGES = {
+    "time": (1e-3, 50.0),
+    "capacitance": (1e-5, 1.0),
+    "energy": (0.0, 10.0),
+    "leakage": (0.0, 1e6),
+}
+
+# An input edge can push charge back into VDD through gate and wiring
+# capacitance, so its energy can be negative; leakage only from noise.
+NOISE = {"energy": -0.1, "leakage": -1e-2}
+
+
+class UnitError(Exception):
+    pass
+
+
+def check(value, kind, what):
+    low, high = RANGES[kind]
+    if not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise UnitError(f"{what}: {value!r} is not a finite number")
+    if kind in ("time",):
+        if not abs(value) <= high:
+            raise UnitError(f"{what}: {value:.4g} lies outside {high} in magnitude; check the unit (ns)")
+        return float(value)
+    if kind in NOISE:
+        if not NOISE[kind] <= value <= high:
+            raise UnitError(f"{what}: {value:.4g} lies outside {NOISE[kind]} to {high}; check the unit")
+        return float(value)
+    if not low <= value <= high:
+        raise UnitError(f"{what}: {value:.4g} lies outside {low} to {high}; check the unit")
+    return float(value)
+
+
+def check_table(rows, kind, what):
+    flat = [value for row in rows for value in row]
+    for value in flat:
+        check(value, kind, what)
+
+    # a table of times must reach a size that only ns give
+    if kind == "time" and max(abs(value) for value in flat) < RANGES["time"][0]:
+        raise UnitError(f"{what}: the largest value is {max(abs(v) for v in flat):.4g}; check the unit (ns)")
+    return rows

@@ -1,0 +1,3 @@
+# Sequential test library
+[library]
+cells = ["seq_dff_1"]
