@@ -56,7 +56,7 @@ views: lef lib verilog
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
 
-test: venv extract
+test: venv verilog
 	$(STAGE) tests $(PY) -m pytest tests
 
 signoff: all

@@ -54,12 +54,12 @@ Findings that shaped the plan
      - A bench can probe only labelled nets under a layout fault. X and RATIO had no label, so the keeper and pull-up faults crashed their benches, and a crash does not count as a catch.
      - Breaks the fault checks
      - X and RATIO carry text labels without pin shapes.
-     - Not yet covered. The ``keeper_deleted`` and ``pullup_widened`` faults in signoff.
+     - For X, the ``keeper_deleted`` fault in ``signoff run signoff/opwor.toml`` (check faults). Its patch keeps the label X, the hold bench probes X under the fault, and ``domino_hold`` fails with X at 10.0% of VDD at ss and 56.0% at tt, so the fault counts as caught. For RATIO, not yet covered: the ``pullup_widened`` fault comes with the pseudo-NMOS NOR.
    * - 9
      - The fault patches changed sources without rebuilding anything. signoff extracts from the built GDS, so it never judged the patched cell.
      - Breaks the fault checks
      - Every fault entry names a ``build`` that regenerates the patched cell.
-     - Not yet covered. The faults check in signoff, from the first fault on.
+     - The faults check in ``signoff run signoff/opwor.toml``. The ``keeper_deleted`` entry has ``build = "make gds CELL=opwor_domino_or8_1"``, and the check caught it through the hold bench, which reads the netlist extracted from that rebuilt GDS. Each later fault gets its own ``build``.
    * - 10
      - With more than 20 inputs the comparator is sampled. Swapping VALID_N and ADDR3 changes the output in about 1 input of 1024, so whether the fault was caught depended on the pin order.
      - Breaks the fault checks
@@ -138,8 +138,8 @@ A second reading of the plan and the specification raised five more cases. Four 
    * - 5
      - The domino OR's Liberty has no minimum PCLK widths and no setup of a falling input before PCLK rises.
      - Both failures show at tt on the extracted netlist. The case's own example, an input falling 100 ps after PCLK rises, is slightly too early to fail at tt.
-     - Not built yet
-     - `Domino OR timing checks`_, with findings 5 to 8 of `Design review of these rules`_. Pending as ``plan:case:domino_pclk_constraints`` until the characteriser writes the checks.
+     - Built in part
+     - `Domino OR timing checks`_, with findings 5 to 8 of `Design review of these rules`_. The minimum PCLK low width and the setup of a falling input are characterised and written to Liberty and Verilog (see the page Characterisation). The high width and the setup of a rising input wait for the hit latch's minimum HIT width, so ``plan:case:domino_pclk_constraints`` stays pending for them.
 
 Comparator address changes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -316,7 +316,7 @@ In the second case, A0 is high from 1.2 ns to 2.0 ns in an evaluate phase and di
 
 X recharges only if PCLK stays low for about 120 ps or more. Between that and about 200 ps, Y still reports the old hit for part of the next evaluate phase. The table judges the low width on Y, as it was first defined, and is kept as a record. How fast Y falls depends on its load, which a minimum pulse width cannot index, so the low width below is defined on X. The late fall of Y is the PCLK-to-Y fall arc, which step 5 of the event cycle waits for. Note that with 100 ps ramps PCLK reaches 0 V only for widths of 167 ps and more.
 
-The characteriser (the next issue) must measure the following at every corner, with the plan's constraint tables and bisection, and write them to Liberty and to the Verilog specify blocks. Where a check can be negative, the bisection bracket extends below zero instead of starting from the clock-to-output delay.
+The characteriser must measure the following at every corner, with the plan's constraint tables and bisection, and write them to Liberty and to the Verilog specify blocks. Where a check can be negative, the bisection bracket extends below zero instead of starting from the clock-to-output delay.
 
 .. list-table::
    :header-rows: 1

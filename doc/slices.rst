@@ -70,4 +70,15 @@ Y rise time, 20% to 80%               54 ps
 PCLK falling to Y falling             152 ps
 ====================================  ========
 
-These are sizing figures only. The Liberty tables of the next release replace them.
+These are sizing figures only. The Liberty tables in lib/ replace them, and doc/characterisation.rst gives their main figures.
+
+The domino OR holds X with the clock stopped in evaluate. The hold bench ``benches/hold.sp`` precharges, then holds PCLK high for 50 us with every input at 0 V and 20 fF on Y. ``signoff run signoff/opwor.toml`` (check spec) reads the lowest level of X and the highest level of Y:
+
+========  ==================  ==================
+Corner    Lowest X (% VDD)    Highest Y (% VDD)
+========  ==================  ==================
+tt        99.998              0.047
+ss        99.983              0.067
+========  ==================  ==================
+
+Without the keeper, which the fault ``keeper_deleted`` removes in a copy of the project, X ends at 56.0% of VDD at tt and 10.0% at ss, and signoff's faults check finds that ``domino_hold`` fails.

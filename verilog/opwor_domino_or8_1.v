@@ -25,6 +25,15 @@ module opwor_domino_or8_1 (A0, A1, A2, A3, A4, A5, A6, A7, Y, PCLK, CK, RD, HCLR
 		(A6 => Y) = 0.141;
 		(A7 => Y) = 0.141;
 		(PCLK => Y) = (0.143, 0.188);
+		$setup(negedge A0, posedge PCLK, 0.000);
+		$setup(negedge A1, posedge PCLK, 0.000);
+		$setup(negedge A2, posedge PCLK, 0.000);
+		$setup(negedge A3, posedge PCLK, 0.000);
+		$setup(negedge A4, posedge PCLK, 0.000);
+		$setup(negedge A5, posedge PCLK, 0.000);
+		$setup(negedge A6, posedge PCLK, 0.000);
+		$setup(negedge A7, posedge PCLK, 0.000);
+		$width(negedge PCLK, 0.695);
 	endspecify
 
 endmodule

@@ -10,6 +10,7 @@ from opwor.char.logic import Function, FunctionError
 from opwor.template import ROOT
 
 KINDS = ("combinational", "precharged", "passive")
+NAME = re.compile(r"[A-Za-z_]\w*")
 SUPPLIES = ("VDD", "VSS")
 
 
@@ -24,6 +25,8 @@ class Cell:
     ports: list
     outputs: dict
     clock: str = None
+    probe: str = None
+    constraint_slews: list = field(default_factory=list)
     slews: list = field(default_factory=list)
     loads: list = field(default_factory=list)
     area: float = 0.0
@@ -80,7 +83,8 @@ def numbers(data, key, name, unit, low, high):
     if not isinstance(values, list) or len(values) < 2:
         raise CellError(f"{name}: {key} must list at least two values in {unit}")
     for value in values:
-        if not isinstance(value, (int, float)) or not math.isfinite(value) or not low <= value <= high:
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
+                or not low <= value <= high:
             raise CellError(f"{name}: {key} holds {value!r}, outside {low} to {high} {unit}")
     if sorted(values) != values or len(set(values)) != len(values):
         raise CellError(f"{name}: {key} must rise strictly")
@@ -109,7 +113,12 @@ def load(name, root=ROOT):
 
     # output functions
     outputs = {}
-    for output, text in data.get("outputs", {}).items():
+    table = data.get("outputs", {})
+    if not isinstance(table, dict):
+        raise CellError(f"{name}: outputs must be a table of output = function")
+    for output, text in table.items():
+        if not isinstance(text, str):
+            raise CellError(f"{name}: the function of output {output} must be text")
         if output not in ports:
             raise CellError(f"{name}: output {output} is not a port")
         try:
@@ -129,9 +138,16 @@ def load(name, root=ROOT):
         if not clock or not all(clock in function.names for function in outputs.values()):
             raise CellError(f"{name}: a precharged cell needs a clock that every output reads")
 
-    cell = Cell(name=name, kind=kind, ports=ports, outputs=outputs, clock=clock, schematic=schematic)
+    # probed node of a precharged cell's clock checks
+    probe = data.get("probe")
+    if kind == "precharged" and (not isinstance(probe, str) or not NAME.fullmatch(probe)):
+        raise CellError(f"{name}: a precharged cell needs the probe, the labelled node that its clock checks watch")
+
+    cell = Cell(name=name, kind=kind, ports=ports, outputs=outputs, clock=clock, probe=probe, schematic=schematic)
     if kind != "passive":
         cell.slews = numbers(data, "slews_ns", name, "ns", 0.005, 5.0)
         cell.loads = numbers(data, "loads_pf", name, "pF", 0.0001, 2.0)
+    if kind == "precharged":
+        cell.constraint_slews = numbers(data, "constraint_slews_ns", name, "ns", 0.005, 5.0)
     cell.area = lef_area(Path(root) / "lef" / f"{name}.lef", name)
     return cell

@@ -1,5 +1,6 @@
 """Characterisation of one cell at one corner."""
 
+import math
 import re
 from dataclasses import dataclass, field
 
@@ -95,6 +96,8 @@ class Leakage:
                 values = {name: float(currents[name]) for name in wanted}
             except ValueError:
                 raise MeasureError(f"{self.name}: state {index} printed a current that is no number") from None
+            if not all(math.isfinite(value) for value in values.values()):
+                raise MeasureError(f"{self.name}: state {index} printed a current that is not finite")
 
             # a source delivers -V * I, with I into its plus node
             power = -self.vdd * values["vvdd"]
@@ -314,6 +317,8 @@ def pin_states(cell, pin):
     others = [name for name in cell.used if name != pin]
     if not others:
         return [("", {})]
+    if pin not in cell.used:
+        return [("", {name: 0 for name in others})]
     if cell.kind == "precharged" and pin != cell.clock:
         data = [name for name in others if name != cell.clock]
         quiet = {name: 0 for name in others}
@@ -323,8 +328,6 @@ def pin_states(cell, pin):
         if busy:
             states.append(("|".join([cell.clock] + data), busy))
         return states
-    if pin not in cell.used:
-        return [("", {name: 0 for name in others})]
     for side in logic.states(others):
         if all(function({**side, pin: 0}) == function({**side, pin: 1}) for function in cell.outputs.values()):
             return [("", side)]
@@ -456,6 +459,11 @@ def characterise(context):
     result["pins"] = {plan.pin: plan.pin_figures() for plan in pins}
     result["arcs"] = [plan.arc() for plan in arcs]
     result["leakage"] = leakage[0].table() if leakage else []
+
+    # clock checks, which start from the clock arc's delay
+    if cell.kind == "precharged":
+        from opwor.char.constraints import characterise_constraints
+        result["constraints"] = characterise_constraints(context, result["arcs"])
     result["transients"] = context.pool.count - start
     result["notes"] = context.log
     return result

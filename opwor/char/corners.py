@@ -1,6 +1,7 @@
 """Corners of the specification."""
 
 import math
+from decimal import ROUND_HALF_UP, Decimal
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -51,8 +52,8 @@ class Corner:
 def liberty_suffix(process, vdd, temp):
     if process not in PROCESS_NAMES:
         raise CornerError(f"process {process!r} has no name in the kit's Liberty pattern")
-    volts = f"{vdd:.2f}".replace(".", "p")
-    degrees = f"{temp:g}".replace("-", "m")
+    volts = str(Decimal(str(vdd)).quantize(Decimal("0.01"), ROUND_HALF_UP)).replace(".", "p")
+    degrees = f"{temp:g}".replace("-", "m").replace(".", "p")
     return f"{PROCESS_NAMES[process]}_{volts}V_{degrees}C"
 
 

@@ -21,6 +21,11 @@ def row(values):
     return ", ".join(number(value) for value in values)
 
 
+def rows(values):
+    body = [f'            "{row(line)}"' for line in values]
+    return ", \\\n".join(body) + " \\"
+
+
 def table(rows, cell):
     lines = [f'          index_1 ("{row(cell["slews"])}");', f'          index_2 ("{row(cell["loads"])}");',
              "          values ( \\"]
@@ -42,13 +47,25 @@ def check(cell, corner, path):
         for energy in pin["energies"]:
             for key in ("rise_energy", "fall_energy"):
                 units.check(energy[key], "energy", f"{cell['cell']} {name} {key}")
+    shape = (len(cell["slews"]), len(cell["loads"]))
     for arc in cell["arcs"]:
         for edge in ("rise", "fall"):
             if edge in arc:
                 what = f"{cell['cell']} {arc['related']} to {arc['pin']} {edge}"
-                units.check_table(arc[edge]["delay"], "time", what)
-                units.check_table(arc[edge]["transition"], "time", what)
-                units.check_table(arc[edge]["energy"], "energy", what)
+                units.check_table(arc[edge]["delay"], "time", what, shape)
+                units.check_table(arc[edge]["transition"], "time", what, shape)
+                units.check_table(arc[edge]["energy"], "energy", what, shape)
+    checks = cell.get("constraints")
+    if checks:
+        size = len(checks["slews"])
+        setup = checks["setup_falling_input"]
+        units.check_table(setup["measured"], "time", f"{cell['cell']} setup of a falling input", (size, size))
+        units.check_table(setup["liberty"], "time", f"{cell['cell']} setup in Liberty", (size, size), clamped=True)
+        if any(value < 0 for line in setup["liberty"] for value in line):
+            raise LibertyError(f"{cell['cell']}: a setup in Liberty is negative; it must be clamped to 0")
+        units.check_table([checks["low_width"]["values"]], "time", f"{cell['cell']} low width", (1, size))
+        if any(value <= 0 for value in checks["low_width"]["values"]):
+            raise LibertyError(f"{cell['cell']}: a minimum pulse width is not positive")
     for state in cell["leakage"]:
         units.check(state["value"], "leakage", f"{cell['cell']} leakage {state['when']}")
 
@@ -57,6 +74,7 @@ def render(corner, cells):
     slews = next((cell["slews"] for cell in cells if cell["slews"]), [0.02, 0.1])
     loads = next((cell["loads"] for cell in cells if cell["loads"]), [0.001, 0.01])
     for cell in cells:
+        cell.setdefault("constraints", None)
         cell["inputs"] = [port for port in cell["ports"] if port in cell["pins"]]
         values = [state["value"] for state in cell["leakage"]]
         cell["leakage_mean"] = sum(values) / len(values) if values else 0.0
@@ -67,7 +85,8 @@ def render(corner, cells):
     return template.render(
         library=corner.library, corner=corner.name, vdd=corner.vdd, temp=corner.temp, slews=slews, loads=loads,
         max_transition=max([cell["slews"][-1] for cell in cells if cell["slews"]] or [1.0]), cells=cells,
-        table=table,
+        table=table, rows=rows,
+        constraint_slews=next((cell["constraints"]["slews"] for cell in cells if cell.get("constraints")), None),
     )
 
 

@@ -1,5 +1,6 @@
 """Measurements on one run's waveforms."""
 
+import math
 from dataclasses import dataclass
 
 from opwor.char.waveform import WaveformError, crossing, integral, mean
@@ -88,6 +89,7 @@ def pin(wave, edge, vdd, what):
     """Charge over swing of the driven pin, and the energy from VDD, for one input edge."""
     name = edge.pin.lower()
     try:
+        settled(wave, f"v({name})", edge.start, not edge.rising, vdd, what)
         settled(wave, f"v({name})", edge.end, edge.rising, vdd, what)
         charge = -integral(wave.time, wave[f"i(v_{name})"], edge.start, edge.end)
         if not edge.rising:
@@ -103,5 +105,8 @@ def slowest(results, count=1):
     """The count keys of results with the largest delay, slowest first; ties go to the earlier key."""
     if not results:
         raise MeasureError("no side state was measured")
+    for key, values in results.items():
+        if not math.isfinite(values["delay"]):
+            raise MeasureError(f"side state {key} has no finite delay")
     order = sorted(results, key=lambda key: (-results[key]["delay"], key))
     return order[:count]

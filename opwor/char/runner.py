@@ -11,9 +11,12 @@ from pathlib import Path
 # ngspice reports these and keeps going, so the output is read for them wherever they stand.
 FATAL = re.compile(
     r"error|can't find|could not find|not found|timestep too small|singular matrix|"
-    r"no such vector|unknown (?:parameter|model|subckt)|aborted|fatal",
+    r"no such vector|is not available|unknown (?:parameter|model|subckt)|aborted|fatal",
     re.IGNORECASE,
 )
+
+# The deck's title is echoed and may hold a cell's name, which is no message.
+TITLE = re.compile(r"^\s*Circuit:\s")
 
 # Hang guard for one deck; a deck that hits it fails.
 TIMEOUT_S = 600
@@ -28,7 +31,7 @@ def spiceinit(osdi_lines):
 
 
 def fatal_lines(text):
-    return [line.strip() for line in text.splitlines() if FATAL.search(line)]
+    return [line.strip() for line in text.splitlines() if FATAL.search(line) and not TITLE.match(line)]
 
 
 class Pool:

@@ -37,12 +37,18 @@ def check(value, kind, what):
     return float(value)
 
 
-def check_table(rows, kind, what):
+def check_table(rows, kind, what, shape=None, clamped=False):
+    if not isinstance(rows, list) or not rows or not all(isinstance(row, list) and row for row in rows):
+        raise UnitError(f"{what}: the table is empty or not a list of rows")
+    if shape is not None and (len(rows), len(rows[0])) != tuple(shape) or len({len(row) for row in rows}) != 1:
+        sizes = [len(row) for row in rows]
+        raise UnitError(f"{what}: rows of {sizes} values do not fill a {shape[0] if shape else '?'} by "
+                        f"{shape[1] if shape else '?'} table")
     flat = [value for row in rows for value in row]
     for value in flat:
         check(value, kind, what)
 
-    # a table of times must reach a size that only ns give
-    if kind == "time" and max(abs(value) for value in flat) < RANGES["time"][0]:
+    # a table of times must reach a size that only ns give, unless clamped to zero
+    if kind == "time" and not clamped and max(abs(value) for value in flat) < RANGES["time"][0]:
         raise UnitError(f"{what}: the largest value is {max(abs(v) for v in flat):.4g}; check the unit (ns)")
     return rows

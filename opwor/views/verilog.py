@@ -256,10 +256,9 @@ def specify(cell, library):
         reference = f"{CLOCK_EDGES.get(clock)} {arc.related}"
         if arc.kind == "min_pulse_width":
             found = {f"$width({PIN_EDGES[name]} {arc.pin}, {{}});": value for name, value in constraints.items()}
-        elif check == "setup":
-            found = {f"$setup({arc.pin}, {reference}, {{}});": max(constraints.values())}
         elif check == "hold":
-            found = {f"$hold({reference}, {arc.pin}, {{}});": max(constraints.values())}
+            found = {f"$hold({reference}, {PIN_EDGES[name]} {arc.pin}, {{}});": value
+                     for name, value in constraints.items()}
         else:
             found = {f"${check}({PIN_EDGES[name]} {arc.pin}, {reference}, {{}});": value
                      for name, value in constraints.items()}

@@ -1,0 +1,146 @@
+Characterisation
+================
+
+The Liberty and Verilog views of every slice are made from the netlist that ``signoff extract`` writes, the same netlist that ``signoff run`` simulates. The characteriser in ``opwor/char/`` runs ngspice 45 on it at each corner of the specification, with the kit's model libraries and the same corner sections as signoff's own decks, and writes one result file for each cell and corner. The Liberty writer renders those results into one library for each corner, and the Verilog writer adds a ``specify`` block to each cell's behavioural model.
+
+Commands
+--------
+
+==================  ========================================================================
+Command             What it does
+==================  ========================================================================
+``make char``       Characterises every cell at every corner into build/char/CORNER/NAME.json
+``make lib``        Renders build/lib/opwor_typ_1p20V_25C.lib and build/lib/opwor_slow_1p08V_125C.lib
+``make verilog``    Writes build/verilog/NAME.v from ``cells/NAME/model.v`` and the built Liberty
+``make views``      Copies the built LEF, Liberty and Verilog over the committed views in lef/, lib/ and verilog/
+==================  ========================================================================
+
+``make`` runs all of them but the copy. ``signoff run`` reads the committed lib/ and verilog/ files, and its ``rebuilt`` check compares them with the ones just built. After a change to a cell or to the characteriser, run ``make views`` and commit the views with the change.
+
+The libraries are named as the kit names its own, after process, supply and temperature:
+
+=======  ==============================  =======  ===========
+Corner   Library                         Supply   Temperature
+=======  ==============================  =======  ===========
+tt       ``opwor_typ_1p20V_25C``         1.20 V   25 C
+ss       ``opwor_slow_1p08V_125C``       1.08 V   125 C
+=======  ==============================  =======  ===========
+
+The corners are read from the locked specification, so a corner added there is characterised without a change here.
+
+Cell description
+----------------
+
+Each cell has a ``cells/NAME/char.toml`` beside its schematic. The ports come from the schematic's ``.subckt`` line, in its order, and the area from the cell's LEF.
+
+========================  ==================================================================================
+Key                       Meaning
+========================  ==================================================================================
+``kind``                  ``combinational``, ``precharged`` or ``passive`` (no logic: only input capacitance)
+``outputs``               A table of output = Liberty function, for example ``Y = "(A0|A1)&PCLK"``
+``clock``                 The precharge clock of a precharged cell, low while it precharges
+``probe``                 The labelled inner node that the clock checks of a precharged cell watch (X)
+``slews_ns``              The input slews of the delay and energy tables, rising
+``loads_pf``              The loads of the delay and energy tables, rising, sized for the drive
+``constraint_slews_ns``   The data and clock slews of the constraint tables
+========================  ==================================================================================
+
+Every input port that no function reads is a pass-through bus. It is characterised for capacitance and energy and has no arc.
+
+Conventions
+-----------
+
+The conventions are the kit's. Delays run from 50% to 50% of the supply and transitions from 20% to 80%. Every input edge is a straight ramp whose 20% to 80% time is the table's slew, so the full ramp lasts the slew divided by 0.6. Time is in ns, capacitance in pF, energy in pJ and leakage in nW. The maximum time step of every transient is a twentieth of the fastest input slew of that run and at most 5 ps, and it is given to ngspice as the maximum step, never left to the print step. Every deck runs in its own worker folder with one ngspice thread, and as many decks run at once as the machine has cores.
+
+A measurement fails, and no result file is written, when ngspice reports an error anywhere in its output, when a waveform file is missing, garbled or ends before its run, when an output is not settled on a rail at the start and end of its window, or when a figure lies outside the range that its unit allows. The range check catches a value in seconds or picoseconds where nanoseconds belong, and in farads or femtofarads where picofarads belong.
+
+What is measured
+----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Figure
+     - How it is measured
+   * - Delay and transition
+     - For each input and output that the function links, every side state of the other inputs in which the input alone moves the output is found from the function. Where there are more than two, each is simulated once at the middle of the table, and the two slowest for each output edge are kept. The kept side states are then simulated over the whole table, and each point takes the slowest of them, with its own transition and energy.
+   * - Precharged arcs
+     - A data input rises with the clock high, after a precharge of 1 ns with every input low, so only the output's rising edge has a table. The clock rises and falls with the data inputs held in each side state, which gives both edges of the clock arc.
+   * - Arc energy
+     - The energy drawn from VDD over the edge's window, less the static current of the state before the edge (up to the output's 50% point) and of the state after it, and less the load's C times VDD squared on a rising output, where the supply charges the load.
+   * - Pin capacitance
+     - The pin rises and falls with a 0.1 ns slew in a state where no output moves. The charge that its source delivers on each edge, divided by the supply, gives the rise and fall capacitance, and ``capacitance`` is the larger of the two.
+   * - Pin energy
+     - The energy from VDD on the same two edges, less the static current. A precharged cell's data input has two groups. With the clock low and every other input low, its rise shares the foot node, which the last evaluation discharged, with the precharged node. In every other state that node is already charged.
+   * - Leakage
+     - An operating point in every state of the inputs that the functions read, with each output started at its functional value, because a node held by a keeper also has a false solution. The power is summed over every source, the inputs included, because gate leakage from a high input is a real share of it.
+   * - Clock checks of a precharged cell
+     - The setup of a falling input and the minimum clock low width, as defined in the section Domino OR timing checks of the design review page. Each point is a bisection that first checks both ends of its bracket and then halves it 6 times, and it reports the passing end.
+
+The setup of a falling input is measured with all data inputs falling together at every point of a 3 by 3 table, and with each input falling alone at the middle point. Both are negative at both corners, so the inputs may fall after the clock rises. Liberty and Verilog carry the setup clamped to 0, because a negative setup in ``$setup`` counts as 0 unless a simulator's negative timing checks are on. The measured values are kept in the result files for the datasheet.
+
+The minimum clock high width and the setup of a rising input depend on the minimum HIT width of ``opwor_hit_latch_1``, which is not drawn yet. They are not measured, and ``signoff/pending`` lists them.
+
+Verilog
+-------
+
+``python -m opwor.views.verilog`` reads the typical and the slow library, refuses them if they disagree on cells, pins or arcs, and writes each delay of the typical library at an input slew of 0.1 ns and a load of 0.02 pF, the sizing point of the wide gates, interpolated in the table. An arc with one edge gets one delay. Each constraint gets the largest entry of its table.
+
+Results
+-------
+
+These figures come from ``make views`` on the extracted netlists, at the corner named. The delays are at an input slew of 0.15 ns and a load of 0.02 pF.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18
+
+   * - ``opwor_domino_or8_1``
+     - tt
+     - ss
+   * - A0 to Y, rising (ps)
+     - 163.5
+     - 227.2
+   * - PCLK to Y, rising (ps)
+     - 158.8
+     - 235.4
+   * - PCLK to Y, falling (ps)
+     - 209.6
+     - 295.6
+   * - A0 capacitance, rise and fall (fF)
+     - 1.17, 1.41
+     - 1.18, 1.40
+   * - PCLK capacitance (fF)
+     - 6.44
+     - 6.25
+   * - Leakage over the 512 states, least to most (nW)
+     - 0.21 to 0.50
+     - 0.91 to 2.61
+   * - Setup of all inputs falling, middle point (ps)
+     - -81
+     - -111
+   * - PCLK low width at a 0.15 ns clock slew (ps)
+     - 261
+     - 334
+
+The slowest side state of the PCLK rise is a single high input, and of the PCLK fall all eight inputs high.
+
+Run cost
+--------
+
+One corner takes 743 transient analyses (737 for the domino OR, 6 for the tap slice) and 512 operating points, within the plan's budget of 3,500 transients for each corner. The wall and core time of the ``characterisation`` stage are printed by ``.ci/run`` and recorded on the CI budget page.
+
+Tests
+-----
+
+=====================================  ===================================================================================
+Test file                              What it checks
+=====================================  ===================================================================================
+``tests/test_char_units.py``           Waveform reading, threshold crossings, delay, transition, energy and charge on synthetic waveforms, the choice of the slowest side state, unit ranges, functions, cell descriptions, ngspice error detection, leakage output parsing and the Liberty writer's checks
+``tests/test_char_checks.py``          Pin capacitance against the extracted capacitors, energy against a hand calculation on a switch cell, leakage against a separate operating point, and table values between grid points against direct ngspice runs
+``tests/test_char_constraints.py``     The bisection, and each clock check against a separate ngspice run at one point and 30% short of it
+``tests/test_verilog.py``              The Liberty reader and the Verilog writer
+=====================================  ===================================================================================
+
+One case in ``tests/test_char_checks.py`` fails and is kept as a listed miss: it bounds A0's capacitance by three times its wiring, which is below the gate's own oxide capacitance, so the bound was wrong and the measured value is not.

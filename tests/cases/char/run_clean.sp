@@ -1,0 +1,9 @@
+* clean resistor
+v1 a 0 1
+r1 a 0 1k
+.control
+op
+print i(v1)
+quit
+.endc
+.end

@@ -1,0 +1,8 @@
+kind = "precharged"
+clock = "PCLK"
+slews_ns = [0.02, 0.1]
+loads_pf = [0.001, 0.01]
+constraint_slews_ns = [0.02, 0.1, 0.5]
+
+[outputs]
+Y = "(A|B)&PCLK"

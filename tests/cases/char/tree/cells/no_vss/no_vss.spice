@@ -1,0 +1,2 @@
+.subckt no_vss A B PCLK Y VDD
+.ends

@@ -1,0 +1,2 @@
+.subckt other A B PCLK Y VDD VSS
+.ends

@@ -1,0 +1,4 @@
+* reads_non_port
+.subckt reads_non_port A B PCLK
++ Y VDD VSS
+.ends reads_non_port

@@ -1,0 +1,6 @@
+kind = "combinational"
+slews_ns = [0.0049, 0.1]
+loads_pf = [0.001, 0.01]
+
+[outputs]
+Y = "!(A&B)"

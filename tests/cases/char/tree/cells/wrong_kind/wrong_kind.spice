@@ -1,0 +1,4 @@
+* wrong_kind
+.subckt wrong_kind A B PCLK
++ Y VDD VSS
+.ends wrong_kind

@@ -1,0 +1,4 @@
+MACRO loads_low
+  CLASS CORE ;
+  SIZE 13.440 BY 7.560 ;
+END loads_low

@@ -1,0 +1,4 @@
+MACRO no_schematic
+  CLASS CORE ;
+  SIZE 13.440 BY 7.560 ;
+END no_schematic

@@ -1,0 +1,4 @@
+MACRO slews_high
+  CLASS CORE ;
+  SIZE 13.440 BY 7.560 ;
+END slews_high
