@@ -18,7 +18,7 @@ check: all test signoff pending
 # tools that the flow calls
 tools:
 	@test -n "$(PDK_ROOT)" && test -d "$(PDK_ROOT)/ihp-sg13g2" || { echo "tools: PDK_ROOT must hold ihp-sg13g2"; exit 1; }
-	@for tool in magic netgen klayout ngspice signoff; do \
+	@for tool in magic netgen klayout ngspice iverilog signoff; do \
 		command -v $$tool >/dev/null || { echo "tools: $$tool is not on PATH"; exit 1; }; \
 	done
 
@@ -39,8 +39,9 @@ lef: gds
 extract: gds
 	$(STAGE) extraction signoff extract signoff/opwor.toml
 
-# characterise the extracted netlists at every corner
+# characterise the extracted netlists at every corner, dropping the views made from older results first
 char: extract
+	rm -f build/lib/*.lib build/verilog/*.v
 	$(STAGE) characterisation $(PY) -m opwor.char $(CELLS)
 
 lib: char

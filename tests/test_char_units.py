@@ -776,3 +776,35 @@ def test_liberty_suffix_rounding():
     assert liberty_suffix("tt", 1.075, 25) == "typ_1p08V_25C"
     assert liberty_suffix("tt", 1.2, 25.5) == "typ_1p20V_25p5C"
     print("suffix: 1.075 V rounds up, 25.5 C keeps no dot")
+
+
+def checked_result(setup, width):
+    data = result()
+    data["constraints"] = {
+        "slews": [0.02, 0.1],
+        "setup_falling_input": {"related": "PCLK", "pins": ["A"], "measured": setup,
+                                "liberty": [[max(0.0, value) for value in row] for row in setup], "alone": {}},
+        "low_width": {"pin": "PCLK", "probe": "X", "values": width},
+    }
+    return data
+
+
+def test_liberty_check_constraints():
+    liberty.check(checked_result([[-0.03, -0.05], [-0.02, -0.04]], [0.13, 0.26]), TT, "clamped")
+
+    # a negative setup in Liberty, a width of zero and a short row
+    data = checked_result([[-0.03, -0.05], [-0.02, -0.04]], [0.13, 0.26])
+    data["constraints"]["setup_falling_input"]["liberty"][0][0] = -0.03
+    refused(LibertyError, lambda: liberty.check(data, TT, "negative"), "clamped to 0")
+    refused(LibertyError, lambda: liberty.check(checked_result([[0.01, 0.02], [0.03, 0.04]], [0.0, 0.26]), TT, "zero"),
+            "not positive")
+    refused(UnitError, lambda: liberty.check(checked_result([[0.01, 0.02]], [0.13, 0.26]), TT, "short"), "2 by 2")
+    print("liberty: constraint tables checked")
+
+
+def test_model_sections_follow_corner():
+    corners = {corner.name: corner for corner in [TT, Corner("ss", "ss", 1.08, 125.0, res="wcs", cap="wcs")]}
+    sections = {name: [line.split()[-1] for line in corner.model_lines("/kit")] for name, corner in corners.items()}
+    print(f"models: {sections}")
+    assert sections["tt"] == ["mos_tt", "mos_tt", "res_typ", "cap_typ", "hbt_typ", "dio_tt", "/kit/ihp-sg13g2/libs.tech/ngspice/models/sg13g2_bondpad.lib"]
+    assert sections["ss"] == ["mos_ss", "mos_ss", "res_wcs", "cap_wcs", "hbt_typ", "dio_ss", "/kit/ihp-sg13g2/libs.tech/ngspice/models/sg13g2_bondpad.lib"]

@@ -26,6 +26,14 @@ class RunError(Exception):
     pass
 
 
+def cores():
+    """Cores this process may run on, which taskset or a container can make fewer than the machine's."""
+    try:
+        return len(os.sched_getaffinity(0))
+    except AttributeError:
+        return os.cpu_count() or 1
+
+
 def spiceinit(osdi_lines):
     return "\n".join(["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"] + osdi_lines) + "\n"
 
@@ -39,7 +47,7 @@ class Pool:
 
     def __init__(self, root, osdi_lines, workers=None):
         self.root = Path(root)
-        self.workers = workers or os.cpu_count() or 1
+        self.workers = workers or cores()
         self.folders = queue.Queue()
         self.count = 0
         if self.root.exists():
