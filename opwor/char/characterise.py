@@ -9,6 +9,7 @@ from opwor.char.measure import Edge, MeasureError
 
 NS = 1e-9
 PF = 1e-12
+PJ = 1e-12
 
 # Precharge, then the clock edge, then the data edge, in s.
 PRECHARGE = 1.0e-9
@@ -148,7 +149,7 @@ def make_run(context, key, shapes, load, stop, step, edges):
 
 
 def jobs_for(context, name, runs, vectors):
-    """Split runs into decks of at most RUNS_PER_JOB, each job tagged with its owner."""
+    """Split runs into decks of at most RUNS_PER_JOB."""
     cell, jobs = context.cell, []
     for first in range(0, len(runs), RUNS_PER_JOB):
         part = runs[first:first + RUNS_PER_JOB]
@@ -299,7 +300,7 @@ class ArcPlan:
             arc[edge] = {
                 "delay": units.check_table(grid("delay", NS), "time", f"{what} delay"),
                 "transition": units.check_table(grid("transition", NS), "time", f"{what} transition"),
-                "energy": units.check_table(grid("energy", PF), "energy", f"{what} energy"),
+                "energy": units.check_table(grid("energy", PJ), "energy", f"{what} energy"),
                 "sides": [logic.when(self.sides[index][0], list(self.sides[index][0])) for index in worst],
             }
         return arc
@@ -370,8 +371,8 @@ class PinPlan:
                 capacitance = (rise["capacitance"], fall["capacitance"])
             energies.append({
                 "when": when,
-                "rise_energy": units.check(rise["energy"] / PF, "energy", f"{pin} rise energy when {when}"),
-                "fall_energy": units.check(fall["energy"] / PF, "energy", f"{pin} fall energy when {when}"),
+                "rise_energy": units.check(rise["energy"] / PJ, "energy", f"{pin} rise energy when {when}"),
+                "fall_energy": units.check(fall["energy"] / PJ, "energy", f"{pin} fall energy when {when}"),
             })
         return {
             "rise_capacitance": units.check(capacitance[0] / PF, "capacitance", f"{pin} rise capacitance"),
