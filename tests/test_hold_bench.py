@@ -1,14 +1,15 @@
 """Hold bench tests."""
 
 import math
-import os
 import re
 import tomllib
 from pathlib import Path
 
 import pytest
 
-from opwor.bench import BenchError, figures, parse_figures, run_bench, run_ngspice
+from opwor.bench import BenchError, figures, parse_figures, run_bench
+from opwor.char.runner import fatal_lines
+from tests.extracted_run import run_case
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "hold.sp"
@@ -20,7 +21,6 @@ CELL = "opwor_domino_or8_1"
 PORTS = ["A0", "A1", "A2", "A3", "A4", "A5", "A6", "A7", "Y", "PCLK",
          "CK", "RD", "HCLR_N", "RST_N", "EN_N", "VDD", "VSS"]
 FIGURES = ["node_min_pct", "y_max_pct"]
-OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
 
 # synthetic precharged node
@@ -131,37 +131,16 @@ def test_missing_node_fails(tmp_path):
     assert found.get("node_min_pct") in (None, "failed")
 
 
-def kit_run(folder, netlist, vdd=1.2, temperature=25):
-    pdk = os.environ.get("PDK_ROOT", "")
-    kit = Path(pdk) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-    assert pdk and kit.is_dir(), f"PDK_ROOT ({pdk!r}) must hold ihp-sg13g2"
-
-    # write the run deck with the kit's models
-    lines = [
-        f"* hold bench on {netlist.name} at tt",
-        f".lib {kit / 'models' / 'cornerMOSlv.lib'} mos_tt",
-        f".temp {temperature}",
-        f".param vdd={vdd}",
-        f".include {netlist.resolve()}",
-        f".include {DECK}",
-        ".end",
-    ]
-    run = folder / "run.sp"
-    run.write_text("\n".join(lines) + "\n")
-
-    # load the compact models, one thread
-    init = ["set num_threads=1"] + [f"osdi {kit / 'osdi' / name}" for name in OSDI]
-    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
-    return run
-
-
 def test_extracted_netlist(tmp_path):
     assert EXTRACTED.exists(), f"{EXTRACTED} is missing: run `make` to build and extract the cells"
     node_min, y_max = limits()
     print(f"netlist {EXTRACTED.relative_to(ROOT)} at tt")
 
     # run and judge against both limits
-    values = figures(run_ngspice(kit_run(tmp_path, EXTRACTED)), FIGURES)
+    output = run_case(tmp_path, "hold", DECK, EXTRACTED, {})
+    fatal = fatal_lines(output)
+    assert not fatal, f"ngspice reported {fatal[0]!r}"
+    values = figures(output, FIGURES)
     print(f"node_min_pct = {values['node_min_pct']:.4f}, y_max_pct = {values['y_max_pct']:.4f}")
     assert values["node_min_pct"] >= node_min
     assert values["y_max_pct"] <= y_max

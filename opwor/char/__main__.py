@@ -11,7 +11,6 @@ from opwor.char import cell as cell_description
 from opwor.char import corners as corner_table
 from opwor.char.characterise import Context, characterise
 from opwor.char.runner import Pool
-from opwor.template import ROOT
 
 
 def main(argv=None):

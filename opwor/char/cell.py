@@ -6,6 +6,7 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from opwor import netlist
 from opwor.char.logic import Function, FunctionError
 from opwor.template import ROOT
 
@@ -52,21 +53,6 @@ class Cell:
         return [port for port in self.used if port != self.clock]
 
 
-def subckt_ports(path, name):
-    try:
-        text = Path(path).read_text()
-    except FileNotFoundError:
-        raise CellError(f"{name}: schematic {path} is missing") from None
-
-    # join continuation lines, then find the subckt
-    text = re.sub(r"\n\+", " ", text)
-    for line in text.splitlines():
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == name:
-            return [word for word in words[2:] if "=" not in word]
-    raise CellError(f"{name}: {path} has no .subckt {name}")
-
-
 def lef_area(path, name):
     try:
         text = Path(path).read_text()
@@ -106,7 +92,10 @@ def load(name, root=ROOT):
     if kind not in KINDS:
         raise CellError(f"{name}: kind {kind!r} is not one of {', '.join(KINDS)}")
     schematic = folder / f"{name}.spice"
-    ports = subckt_ports(schematic, name)
+    try:
+        ports = netlist.subckt_ports(schematic, name)
+    except netlist.NetlistError as error:
+        raise CellError(f"{name}: schematic {error}") from None
     for supply in SUPPLIES:
         if supply not in ports:
             raise CellError(f"{name}: the schematic has no {supply} port")

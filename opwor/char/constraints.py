@@ -2,7 +2,7 @@
 
 from opwor.char import units
 from opwor.char.characterise import (
-    NS, PF, PRECHARGE, NOMINAL_SLEW, hold, jobs_for, make_run, ramp, run_all, time_step,
+    NS, PF, PRECHARGE, NOMINAL_SLEW, jobs_for, make_run, ramp, run_all, time_step,
 )
 from opwor.char.measure import MeasureError
 from opwor.char.waveform import WaveformError, crossing

@@ -7,6 +7,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+from opwor import netlist
 from opwor import template as slice_template
 from opwor.template import ROOT
 
@@ -19,11 +20,10 @@ class LefError(Exception):
 
 
 def subckt_ports(path, cell):
-    text = Path(path).read_text()
-    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", text, re.M | re.I)
-    if not match:
-        raise LefError(f"{path}: no .subckt {cell}")
-    return match.group(1).split()
+    try:
+        return netlist.subckt_ports(path, cell)
+    except netlist.NetlistError as error:
+        raise LefError(str(error)) from None
 
 
 def outputs(path):
