@@ -3,7 +3,7 @@
 PYTHON_EXE ?= python3
 VENV := build/venv
 PY := $(VENV)/bin/python
-CELLS := opwor_tap_1 opwor_domino_or8_1
+CELLS := opwor_tap_1 opwor_domino_or8_1 opwor_pseudo_nor8_1
 CELL ?= $(CELLS)
 STAGE := $(PY) -m opwor.stage
 

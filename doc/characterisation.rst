@@ -36,7 +36,7 @@ Each cell has a ``cells/NAME/char.toml`` beside its schematic. The ports come fr
 ========================  ==================================================================================
 Key                       Meaning
 ========================  ==================================================================================
-``kind``                  ``combinational``, ``precharged`` or ``passive`` (no logic: only input capacitance)
+``kind``                  ``combinational``, ``precharged``, ``ratioed`` or ``passive`` (no logic: only input capacitance)
 ``outputs``               A table of output = Liberty function, for example ``Y = "(A0|A1)&PCLK"``
 ``clock``                 The precharge clock of a precharged cell, low while it precharges
 ``probe``                 The labelled inner node that the clock checks of a precharged cell watch (X)
@@ -68,13 +68,13 @@ What is measured
    * - Precharged arcs
      - A data input rises with the clock high, after a precharge of 1 ns with every input low, so only the output's rising edge has a table. The clock rises and falls with the data inputs held in each side state, which gives both edges of the clock arc.
    * - Arc energy
-     - The energy drawn from VDD over the edge's window, less the static current of the state before the edge (up to the output's 50% point) and of the state after it, and less the load's C times VDD squared on a rising output, where the supply charges the load.
+     - The energy drawn from VDD over the edge's window, less the static current of the state before the edge (up to the output's 50% point) and of the state after it, and less the load's C times VDD squared on a rising output, where the supply charges the load. In a ratioed cell the input opens and closes the static path, so the split is at the input's 50% point.
    * - Pin capacitance
      - The pin rises and falls with a 0.1 ns slew in a state where no output moves. The charge that its source delivers on each edge, divided by the supply, gives the rise and fall capacitance, and ``capacitance`` is the larger of the two.
    * - Pin energy
-     - The energy from VDD on the same two edges, less the static current. A precharged cell's data input has two groups. With the clock low and every other input low, its rise shares the foot node, which the last evaluation discharged, with the precharged node. In every other state that node is already charged.
+     - The energy from VDD on the same two edges, less the static current. A precharged cell's data input has two groups. With the clock low and every other input low, its rise shares the foot node, which the last evaluation discharged, with the precharged node. In every other state that node is already charged. A ratioed cell's pins are run at every slew of the delay tables, and their energy is a table over the input slew, because the static current changes gradually while the input ramps.
    * - Leakage
-     - An operating point in every state of the inputs that the functions read, with each output started at its functional value, because a node held by a keeper also has a false solution. The power is summed over every source, the inputs included, because gate leakage from a high input is a real share of it.
+     - An operating point in every state of the inputs that the functions read, with each output started at its functional value, because a node held by a keeper also has a false solution. The power is summed over every source, the inputs included, because gate leakage from a high input is a real share of it. In a ratioed cell this is the static current of the state, contention included, and it goes into that state's ``leakage_power``.
    * - Clock checks of a precharged cell
      - The setup of a falling input and the minimum clock low width, as defined in the section Domino OR timing checks of the design review page. Each point is a bisection that first checks both ends of its bracket and then halves it 6 times, and it reports the passing end.
 
@@ -126,10 +126,44 @@ These figures come from ``make views`` on the extracted netlists, at the corner 
 
 The slowest side state of the PCLK rise is a single high input, and of the PCLK fall all eight inputs high.
 
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18
+
+   * - ``opwor_pseudo_nor8_1``
+     - tt
+     - ss
+   * - A0 to Y, rising (ps)
+     - 144.7
+     - 251.2
+   * - A0 to Y, falling (ps)
+     - 188.2
+     - 262.5
+   * - EN_N to Y, rising (ps)
+     - 264.5
+     - 388.8
+   * - EN_N to Y, falling (ps)
+     - 162.5
+     - 229.6
+   * - A0 to Y energy, Y rising and falling (fJ)
+     - 19.6, 7.7
+     - 16.9, 7.3
+   * - A0 capacitance (fF)
+     - 1.49
+     - 1.43
+   * - EN_N capacitance (fF)
+     - 4.29
+     - 4.22
+   * - Static power over the 512 states, least to most (nW)
+     - 0.28 to 114,491
+     - 1.46 to 58,436
+
+Each input's arc has one side state, every other input low. EN_N is slow to raise Y because it turns the pull-up on from off, where an input only releases a pull-down. The 255 states with EN_N low and an input high draw the static current, and the others leakage only.
+
 Run cost
 --------
 
-One corner takes 743 transient analyses (737 for the domino OR, 6 for the tap slice) and 512 operating points, within the plan's budget of 3,500 transients for each corner. The wall and core time of the ``characterisation`` stage are printed by ``.ci/run`` and recorded on the CI budget page.
+One corner takes 1,038 transient analyses (737 for the domino OR, 295 for the pseudo-NMOS NOR, 6 for the tap slice) and 1,024 operating points, within the plan's budget of 3,500 transients for each corner. The wall and core time of the ``characterisation`` stage are printed by ``.ci/run`` and recorded on the CI budget page.
 
 Tests
 -----
@@ -140,6 +174,8 @@ Test file                              What it checks
 ``tests/test_char_units.py``           Waveform reading, threshold crossings, delay, transition, energy and charge on synthetic waveforms, the choice of the slowest side state, unit ranges, functions, cell descriptions, ngspice error detection, leakage output parsing and the Liberty writer's checks
 ``tests/test_char_checks.py``          Pin capacitance against the extracted capacitors, energy against a hand calculation on a switch cell, leakage against a separate operating point, and table values between grid points against direct ngspice runs
 ``tests/test_char_constraints.py``     The bisection, and each clock check against a separate ngspice run at one point and 30% short of it
+``tests/test_char_ratioed.py``         The pseudo-NMOS NOR's static power in two states against an operating point, and its A0 to Y energies against a second transient whose static power comes from operating points
+``tests/test_proof.py``                The threshold search, the choice of the highest low level and the worst static current, the bench output checks, the finder of the driven NMOS, and the bench's threshold against a second ngspice measure of the same device
 ``tests/test_verilog.py``              The Liberty reader and the Verilog writer
 =====================================  ===================================================================================
 

@@ -82,3 +82,52 @@ ss        99.983              0.067
 ========  ==================  ==================
 
 Without the keeper, which the fault ``keeper_deleted`` removes in a copy of the project, X ends at 56.0% of VDD at tt and 10.0% at ss, and signoff's faults check finds that ``domino_hold`` fails.
+
+opwor_pseudo_nor8_1
+-------------------
+
+Y is high only while every input A0 to A7 is low and EN_N is low, so Y = not (A0 or ... or A7 or EN_N). A PMOS pull-up, gated by EN_N, holds the ratioed node RATIO high, and any high input pulls it low against the pull-up, as in the static comparator of High Fan-In Circuit Design, Section IV-D. Two inverters buffer RATIO to full swing. While EN_N is high, the pull-up is off and an NMOS on EN_N holds RATIO low, so the gate draws only leakage and Y is low.
+
+While EN_N is low and an input is high, the pull-up and that input's pull-down conduct together, and the cell draws a static current of tens of microamps. Deassert EN_N whenever the gate is not in use.
+
+=======  ===========  ==========================================
+Device   Size (um)    Role
+=======  ===========  ==========================================
+XP0      0.45 / 0.13  Pull-up of RATIO, on while EN_N is low
+XN0-7    0.8 / 0.13   Pull-downs of RATIO, one per input
+XN8      0.8 / 0.13   Holds RATIO low while EN_N is high
+XP1      2.0 / 0.13   First inverter, pull-up
+XN9      1.0 / 0.13   First inverter, pull-down, the NMOS that RATIO drives
+XP2      2.6 / 0.13   Output inverter, pull-up
+XN10     1.6 / 0.13   Output inverter, pull-down
+=======  ===========  ==========================================
+
+The pull-downs share one Activ strip with the EN_N device, and EN_N reaches both its gates from its bus through one Via1. RATIO is labelled in the layout, with no pin shape, so that a bench can probe it in the extracted netlist.
+
+The gate was sized for a 20 fF load and a 100 ps input slew at the typical corner. The pull-up is as wide as the 100 uA static-current row allows at tt, because RATIO rises only through it, and the pull-downs are just wide enough that RATIO stays far below the threshold of XN9 at every corner. The buffer balances the two output edges.
+
+Two benches prove the ratioed node. Both are commands of ``python -m opwor.proof`` that ``signoff run`` calls at each corner on the extracted netlist:
+
+* ``ratio`` runs ``benches/ratio.sp``, which holds EN_N low and drives each input high in turn with the others low, and reads the level of RATIO from an operating point. It then finds the NMOS that RATIO drives in the extracted netlist (XN9, 1.0 / 0.13) and sweeps the gate of a copy of it, with the corner's supply from drain to source, to the gate voltage at which it carries 100 nA times its W/L. ``margin_mv`` is that threshold less the highest low level.
+* ``static`` runs ``benches/static.sp``, which reads the supply current in all 256 input states with EN_N high and with each input high in turn with EN_N low. ``idd_off_na`` and ``idd_on_ua`` are the largest of each set.
+
+These figures come from ``signoff run signoff/opwor.toml`` (check spec) on the extracted netlist:
+
+========  ==================  ===============  ===========  ==================  =================
+Corner    Highest RATIO (mV)  Threshold (mV)   Margin (mV)  EN_N high (nA)      EN_N low (uA)
+========  ==================  ===============  ===========  ==================  =================
+tt        92.3                379.2            286.9        0.21                93.9
+ss        81.8                365.5            283.7        1.35                53.3
+========  ==================  ===============  ===========  ==================  =================
+
+Every input gives the same low level, because the eight pull-downs are drawn alike. The bench ``ratio_skew`` (``python -m opwor.proof corners``) runs the same ratio proof at the kit's skewed and fast MOS sections, 125 C and 1.20 V, which the specification's corners leave out, and signoff judges its margins against the project's rows ``ratio_low_sf``, ``ratio_low_fs`` and ``ratio_low_ff`` with the same 50 mV minimum:
+
+========  ========================  ===========
+Process   Meaning                   Margin (mV)
+========  ========================  ===========
+sf        slow NMOS, fast PMOS      192.4
+fs        fast NMOS, slow PMOS      165.2
+ff        fast NMOS, fast PMOS      89.5
+========  ========================  ===========
+
+With the pull-up widened to 1.5 um, which the fault ``pullup_widened`` does in a copy of the project, RATIO sits at 532 mV at tt and 537 mV at ss, above the threshold, and signoff's faults check finds that ``ratio_low`` fails.

@@ -268,6 +268,27 @@ def test_arc_energy_less_static(before, after, output_rising):
     close(found["energy"], wanted)
 
 
+@pytest.mark.parametrize("before, after", [(2e-6, 80e-6), (80e-6, 2e-6)])
+@pytest.mark.parametrize("output_rising", [True, False])
+def test_arc_energy_ratioed_split(before, after, output_rising):
+    wave = arc_wave(not output_rising, output_rising)
+    wave.columns["i(vvdd)"] = supply(before, after, 1.05)
+    edge = Edge("A", not output_rising, EDGE_START, EDGE_END, "Y", output_rising)
+    load = 10e-15
+    wanted = hand_energy(output_rising, load)
+
+    # split at the input's 50% point, where the static path switches
+    found = measure.arc(wave, edge, VDD, load, "A to Y", ratioed=True)
+    print(f"arc: ratioed, static {before:g} A then {after:g} A, energy {found['energy']:.6e} J, hand {wanted:.6e} J")
+    close(found["energy"], wanted)
+
+    # the output's 50% point, 0.15 ns later, books the difference as energy
+    plain = measure.arc(wave, edge, VDD, load, "A to Y")
+    shift = (after - before) * VDD * 0.15 * NS
+    print(f"arc: split at the output, energy {plain['energy']:.6e} J, {shift:.3e} J off")
+    close(plain["energy"], wanted + shift)
+
+
 # pin charge and energy
 
 PIN_CURRENT = 1e-4
@@ -730,6 +751,40 @@ def test_liberty_check_truncated_table():
     data = result()
     data["arcs"][0]["fall"] = {**data["arcs"][0]["fall"], "energy": table((0.001, 0.0012))}
     refused((LibertyError, UnitError), lambda: liberty.check(data, TT, "fake_nand.json"), "fake_nand")
+
+
+def ratioed_result():
+    data = result()
+    data["pins"]["A"].update(energy_slews=[0.02, 0.1],
+                             energies=[{"when": "", "rise_energy": [-0.0004, -0.002], "fall_energy": [0.0001, -0.0015]}])
+    return data
+
+
+def test_liberty_pin_energy_over_slew():
+    data = ratioed_result()
+    liberty.check(data, TT, "fake_nand.json")
+    print("liberty: a pin energy table over the input slew passes")
+
+    # render it against its own template
+    data.update(area=10.0, ports=["A", "Y", "VDD", "VSS"], functions={"Y": "!A"})
+    data["arcs"][0]["type"] = "combinational"
+    text = liberty.render(TT, [data])
+    assert "power_lut_template (energy_slew)" in text
+    assert text.count("rise_power (energy_slew)") == 1 and text.count("fall_power (energy_slew)") == 1
+    assert 'values ("-0.0004, -0.002");' in text and 'values ("0.0001, -0.0015");' in text
+    print("liberty: the table renders with its slews")
+
+
+@pytest.mark.parametrize("energy, words", [
+    ([-0.0004], ["rise_energy", "1 by 2"]),
+    (-0.0004, ["rise_energy", "not a list"]),
+    ([-0.0004, -2.0e3], ["rise_energy", "check the unit"]),
+    ([-0.0004, math.nan], ["rise_energy", "not a finite"]),
+])
+def test_liberty_pin_energy_over_slew_refused(energy, words):
+    data = ratioed_result()
+    data["pins"]["A"]["energies"][0]["rise_energy"] = energy
+    refused(UnitError, lambda: liberty.check(data, TT, "fake_nand.json"), "fake_nand", *words)
 
 
 # corners

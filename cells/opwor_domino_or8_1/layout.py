@@ -97,10 +97,5 @@ def build(template):
     route.via1(c, pclk.x, PCLK_ROUTE, top=None)
 
     # input pins on two staggered rows of pads
-    for bit in range(8):
-        gate = tree.gate(f"A{bit}")
-        y = PAD_LOW if bit % 2 == 0 else PAD_HIGH
-        tree.extend_gate(gate, y)
-        route.poly_contact(c, gate.x, y, metal=(0.16, 0.16))
-        c.pin("Metal1", f"A{bit}", gate.x - PAD[0] / 2, y - PAD[1] / 2, gate.x + PAD[0] / 2, y + PAD[1] / 2)
+    route.gate_pins(c, tree, [f"A{bit}" for bit in range(8)], (PAD_LOW, PAD_HIGH), PAD)
     return c

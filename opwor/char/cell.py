@@ -10,7 +10,7 @@ from opwor import netlist
 from opwor.char.logic import Function, FunctionError
 from opwor.template import ROOT
 
-KINDS = ("combinational", "precharged", "passive")
+KINDS = ("combinational", "precharged", "ratioed", "passive")
 NAME = re.compile(r"[A-Za-z_]\w*")
 SUPPLIES = ("VDD", "VSS")
 

@@ -212,7 +212,8 @@ def arc_runs(context, related, output, side, sense, slew, load, key):
 def measure_run(context, run, wave, load, what):
     found = {}
     for edge in run.edges:
-        found["rise" if edge.out_rising else "fall"] = measure.arc(wave, edge, context.vdd, load, what)
+        found["rise" if edge.out_rising else "fall"] = measure.arc(wave, edge, context.vdd, load, what,
+                                                                   context.cell.kind == "ratioed")
     return found
 
 
@@ -340,46 +341,63 @@ class PinPlan:
 
     def __init__(self, context, pin):
         self.context, self.pin = context, pin
-        self.states = pin_states(context.cell, pin)
+        cell = context.cell
+        self.states = pin_states(cell, pin)
+
+        # A ratioed cell's static current flows while an input ramps, so its pin energy grows with the slew.
+        self.slews = [slew * NS for slew in cell.slews] if cell.kind == "ratioed" else [NOMINAL_SLEW]
         self.results = {}
 
     def jobs(self):
-        cell, slew = self.context.cell, NOMINAL_SLEW
+        cell = self.context.cell
         load = (cell.loads[0] if cell.loads else 0.001) * PF
         self.runs = []
         for index, (_, state) in enumerate(self.states):
-            shapes = {name: hold(value) for name, value in state.items()}
-            width = settle(load)
-            shapes[self.pin] = pulse(FIRST_EDGE, slew, width)
-            fall = FIRST_EDGE + ramp(slew) + width
-            stop = fall + ramp(slew) + settle(load)
-            edges = [Edge(self.pin, True, FIRST_EDGE, fall), Edge(self.pin, False, fall, stop)]
-            self.runs.append(make_run(self.context, f"pin {self.pin} state {index}", shapes, load, stop,
-                                      time_step(slew), edges))
+            for step, slew in enumerate(self.slews):
+                shapes = {name: hold(value) for name, value in state.items()}
+                width = settle(load)
+                shapes[self.pin] = pulse(FIRST_EDGE, slew, width)
+                fall = FIRST_EDGE + ramp(slew) + width
+                stop = fall + ramp(slew) + settle(load)
+                edges = [Edge(self.pin, True, FIRST_EDGE, fall), Edge(self.pin, False, fall, stop)]
+                self.runs.append(make_run(self.context, f"pin {self.pin} state {index} slew {step}", shapes, load,
+                                          stop, time_step(slew), edges))
         name = self.pin.lower()
         vectors = [f"v({name})", f"i(v_{name})", "i(vvdd)"]
         return jobs_for(self.context, f"pin-{self.pin}", self.runs, vectors)
 
     def pin_figures(self):
         vdd, pin = self.context.vdd, self.pin
+        middle = len(self.slews) // 2
         energies, capacitance = [], None
-        for (when, _), run in zip(self.states, self.runs):
-            wave = self.results[run.key]
-            rise = measure.pin(wave, run.edges[0], vdd, f"{pin} rise")
-            fall = measure.pin(wave, run.edges[1], vdd, f"{pin} fall")
-            if capacitance is None:
-                capacitance = (rise["capacitance"], fall["capacitance"])
+        for number, (when, _) in enumerate(self.states):
+            rises, falls = [], []
+            for step in range(len(self.slews)):
+                run = self.runs[number * len(self.slews) + step]
+                wave = self.results[run.key]
+                rise = measure.pin(wave, run.edges[0], vdd, f"{pin} rise")
+                fall = measure.pin(wave, run.edges[1], vdd, f"{pin} fall")
+                if number == 0 and step == middle:
+                    capacitance = (rise["capacitance"], fall["capacitance"])
+                rises.append(units.check(rise["energy"] / PJ, "energy", f"{pin} rise energy when {when}"))
+                falls.append(units.check(fall["energy"] / PJ, "energy", f"{pin} fall energy when {when}"))
+
+            # one slew gives a scalar, several a table over the input slew
+            table = len(self.slews) > 1
             energies.append({
                 "when": when,
-                "rise_energy": units.check(rise["energy"] / PJ, "energy", f"{pin} rise energy when {when}"),
-                "fall_energy": units.check(fall["energy"] / PJ, "energy", f"{pin} fall energy when {when}"),
+                "rise_energy": rises if table else rises[0],
+                "fall_energy": falls if table else falls[0],
             })
-        return {
+        figures = {
             "rise_capacitance": units.check(capacitance[0] / PF, "capacitance", f"{pin} rise capacitance"),
             "fall_capacitance": units.check(capacitance[1] / PF, "capacitance", f"{pin} fall capacitance"),
             "energies": energies,
-            "slew": NOMINAL_SLEW / NS,
+            "slew": self.slews[middle] / NS,
         }
+        if len(self.slews) > 1:
+            figures["energy_slews"] = [slew / NS for slew in self.slews]
+        return figures
 
 
 # leakage

@@ -44,9 +44,14 @@ def check(cell, corner, path):
     for name, pin in cell["pins"].items():
         for key in ("rise_capacitance", "fall_capacitance"):
             units.check(pin[key], "capacitance", f"{cell['cell']} {name} {key}")
+        slews = pin.get("energy_slews")
         for energy in pin["energies"]:
             for key in ("rise_energy", "fall_energy"):
-                units.check(energy[key], "energy", f"{cell['cell']} {name} {key}")
+                what = f"{cell['cell']} {name} {key}"
+                if slews:
+                    units.check_table([energy[key]], "energy", what, (1, len(slews)))
+                else:
+                    units.check(energy[key], "energy", what)
     shape = (len(cell["slews"]), len(cell["loads"]))
     for arc in cell["arcs"]:
         for edge in ("rise", "fall"):
@@ -87,6 +92,8 @@ def render(corner, cells):
         max_transition=max([cell["slews"][-1] for cell in cells if cell["slews"]] or [1.0]), cells=cells,
         table=table, rows=rows,
         constraint_slews=next((cell["constraints"]["slews"] for cell in cells if cell.get("constraints")), None),
+        energy_slews=next((pin["energy_slews"] for cell in cells for pin in cell["pins"].values()
+                           if pin.get("energy_slews")), None),
     )
 
 

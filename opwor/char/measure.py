@@ -55,8 +55,12 @@ def supply_energy(wave, edge, vdd, middle):
     return drawn - before - after
 
 
-def arc(wave, edge, vdd, load, what):
-    """Delay, transition and energy of one output edge; times in s, energy in J."""
+def arc(wave, edge, vdd, load, what, ratioed=False):
+    """Delay, transition and energy of one output edge; times in s, energy in J.
+
+    The static current of the states before and after is split at the output's
+    50% point, or at the input's for a ratioed cell, whose static path follows
+    the input that opens or closes it."""
     pin, output = f"v({edge.pin})", f"v({edge.output})"
     try:
         settled(wave, output, edge.start, not edge.out_rising, vdd, what)
@@ -77,7 +81,7 @@ def arc(wave, edge, vdd, load, what):
             transition = low - high
 
         # energy less the load's CV2 where the supply charges it
-        energy = supply_energy(wave, edge, vdd, t_out)
+        energy = supply_energy(wave, edge, vdd, t_in if ratioed else t_out)
         if edge.out_rising:
             energy -= load * vdd * vdd
     except WaveformError as error:

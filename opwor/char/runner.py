@@ -66,22 +66,7 @@ class Pool:
                 stale.unlink()
             deck = folder / "deck.sp"
             deck.write_text(job.deck)
-            try:
-                result = subprocess.run(
-                    ["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=TIMEOUT_S
-                )
-            except subprocess.TimeoutExpired:
-                raise RunError(f"{job.name}: ngspice passed {TIMEOUT_S} s") from None
-            output = result.stdout + result.stderr
-            (folder / "deck.out").write_text(output)
-
-            # fail on exit code or fatal lines
-            if result.returncode != 0:
-                raise RunError(f"{job.name}: ngspice exited {result.returncode}: {tail(output)}")
-            fatal = fatal_lines(output)
-            if fatal:
-                raise RunError(f"{job.name}: ngspice reported {fatal[0]!r}")
-            return job.collect(folder, output)
+            return job.collect(folder, ngspice(folder, deck.name, job.name))
         finally:
             self.folders.put(folder)
 
@@ -90,6 +75,25 @@ class Pool:
         self.count += sum(job.transients for job in jobs)
         with ThreadPoolExecutor(max_workers=self.workers) as executor:
             return list(executor.map(self.run, jobs))
+
+
+def ngspice(folder, deck, name, environment=None, timeout=TIMEOUT_S):
+    """Run ngspice on the deck in folder, writing deck.out there; return its output, or fail on any error."""
+    try:
+        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, env=environment, capture_output=True, text=True,
+                                timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise RunError(f"{name}: ngspice passed {timeout} s") from None
+    output = result.stdout + result.stderr
+    (Path(folder) / "deck.out").write_text(output)
+
+    # fail on exit code or fatal lines
+    if result.returncode != 0:
+        raise RunError(f"{name}: ngspice exited {result.returncode}: {tail(output)}")
+    fatal = fatal_lines(output)
+    if fatal:
+        raise RunError(f"{name}: ngspice reported {fatal[0]!r}")
+    return output
 
 
 def tail(text, count=5):

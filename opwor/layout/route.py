@@ -42,3 +42,13 @@ def via2(canvas, x, y, bottom=(0.38, 0.38), top=(0.38, 0.38)):
         canvas.rect("Metal2", snap(x - bottom[0] / 2), snap(y - bottom[1] / 2), snap(x + bottom[0] / 2), snap(y + bottom[1] / 2))
     if top:
         canvas.rect("Metal3", snap(x - top[0] / 2), snap(y - top[1] / 2), snap(x + top[0] / 2), snap(y + top[1] / 2))
+
+
+def gate_pins(canvas, row, nets, levels, pad):
+    """Each gate's poly up to a contact under a Metal1 pin pad, alternating between the levels."""
+    for index, net in enumerate(nets):
+        gate = row.gate(net)
+        y = levels[index % len(levels)]
+        row.extend_gate(gate, y)
+        poly_contact(canvas, gate.x, y, metal=(0.16, 0.16))
+        canvas.pin("Metal1", net, gate.x - pad[0] / 2, y - pad[1] / 2, gate.x + pad[0] / 2, y + pad[1] / 2)

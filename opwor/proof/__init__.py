@@ -1,0 +1,1 @@
+"""Ratioed-gate proofs."""
