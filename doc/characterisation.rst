@@ -72,7 +72,7 @@ What is measured
    * - Pin capacitance
      - The pin rises and falls with a 0.1 ns slew in a state where no output moves. The charge that its source delivers on each edge, divided by the supply, gives the rise and fall capacitance, and ``capacitance`` is the larger of the two.
    * - Pin energy
-     - The energy from VDD on the same two edges, less the static current. A precharged cell's data input has two groups. With the clock low and every other input low, its rise shares the foot node, which the last evaluation discharged, with the precharged node. In every other state that node is already charged. A ratioed cell's pins are run at every slew of the delay tables, and their energy is a table over the input slew, because the static current changes gradually while the input ramps.
+     - The energy from VDD on the same two edges, less the static current. A precharged cell's data input has two groups. With the clock low and every other input low, its rise shares the foot node, which the last evaluation discharged, with the precharged node. In every other state that node is already charged. A ratioed cell's logic inputs are run at every slew of the delay tables, and their energy is a table over the input slew, because the static current changes gradually while the input ramps. Its pass-through buses keep a single figure.
    * - Leakage
      - An operating point in every state of the inputs that the functions read, with each output started at its functional value, because a node held by a keeper also has a false solution. The power is summed over every source, the inputs included, because gate leakage from a high input is a real share of it. In a ratioed cell this is the static current of the state, contention included, and it goes into that state's ``leakage_power``.
    * - Clock checks of a precharged cell
@@ -163,7 +163,7 @@ Each input's arc has one side state, every other input low. EN_N is slow to rais
 Run cost
 --------
 
-One corner takes 1,038 transient analyses (737 for the domino OR, 295 for the pseudo-NMOS NOR, 6 for the tap slice) and 1,024 operating points, within the plan's budget of 3,500 transients for each corner. The wall and core time of the ``characterisation`` stage are printed by ``.ci/run`` and recorded on the CI budget page.
+One corner takes 1,018 transient analyses (737 for the domino OR, 275 for the pseudo-NMOS NOR, 6 for the tap slice) and 1,024 operating points, within the plan's budget of 3,500 transients for each corner. The wall and core time of the ``characterisation`` stage are printed by ``.ci/run`` and recorded on the CI budget page.
 
 Tests
 -----

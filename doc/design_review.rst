@@ -59,7 +59,7 @@ Findings that shaped the plan
      - The fault patches changed sources without rebuilding anything. signoff extracts from the built GDS, so it never judged the patched cell.
      - Breaks the fault checks
      - Every fault entry names a ``build`` that regenerates the patched cell.
-     - The faults check in ``signoff run signoff/opwor.toml``. The ``keeper_deleted`` entry has ``build = "make gds CELL=opwor_domino_or8_1"``, and the check caught it through the hold bench, which reads the netlist extracted from that rebuilt GDS. Each later fault gets its own ``build``.
+     - The faults check in ``signoff run signoff/opwor.toml``. The ``keeper_deleted`` entry has ``build = "make gds CELL=opwor_domino_or8_1"``, and the check caught it through the hold bench, which reads the netlist extracted from that rebuilt GDS. The ``pullup_widened`` entry has ``build = "make gds CELL=opwor_pseudo_nor8_1"``, and the check caught it through the ratio bench in the same way. Each later fault gets its own ``build``.
    * - 10
      - With more than 20 inputs the comparator is sampled. Swapping VALID_N and ADDR3 changes the output in about 1 input of 1024, so whether the fault was caught depended on the pin order.
      - Breaks the fault checks

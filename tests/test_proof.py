@@ -14,6 +14,7 @@ from opwor.char import corners
 from opwor.char.runner import spiceinit
 from opwor.proof import ratio, static, threshold
 from opwor.proof.run import ProofError, deck, header_text, simulate, standalone
+from tests.extracted_run import built, printed, run_case
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "proof"
@@ -401,3 +402,53 @@ def test_ratio_end_to_end(tmp_path, netlist):
 def test_static_end_to_end(tmp_path, netlist):
     assert netlist.is_file(), f"{netlist.relative_to(ROOT)} is missing; run make extract"
     check_static(signoff_run("static", netlist, tmp_path / "static"))
+
+
+# bench figures against a separate operating point
+
+def separate_point(tmp_path, name, levels, enable):
+    """RATIO and the supply current of the extracted cell in one state, from a deck of its own."""
+    sources = [f"va{index} A{index} 0 {{{levels.get(index, 0)}*vdd}}" for index in range(8)]
+    path = CASES / f"{name}.sp"
+    CASES.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join([
+        f"* {CELL} operating point, inputs {sorted(levels)} high, EN_N at {enable}",
+        f"xdut A0 A1 A2 A3 A4 A5 A6 A7 Y LOW LOW LOW LOW LOW EN_N VDD VSS {CELL}",
+        "vvdd VDD 0 {vdd}",
+        "vvss VSS 0 0",
+        "vlow LOW 0 0",
+        f"ven EN_N 0 {{{enable}*vdd}}",
+        *sources,
+        ".control",
+        "op",
+        "let ratio_mv = v(xdut.ratio) * 1e3",
+        "let supply_na = -i(vvdd) * 1e9",
+        "print ratio_mv supply_na",
+        ".endc",
+    ]) + "\n")
+    print(f"case {path.relative_to(ROOT)}")
+    output = run_case(tmp_path, name, path, EXTRACTED, {})
+    return printed(output)
+
+
+def test_ratio_level_against_operating_point(tmp_path):
+    figures = signoff_run("ratio", built(EXTRACTED, "extract"), tmp_path / "ratio")
+    found = separate_point(tmp_path, "point_a5_high", {5: 1}, 0)
+    print(f"A5 high: bench {figures['low_a5_mv']:.3f} mV, operating point {found['ratio_mv']:.3f} mV")
+    assert figures["low_a5_mv"] == pytest.approx(found["ratio_mv"], abs=0.01)
+
+
+def test_static_currents_against_operating_point(tmp_path):
+    figures = signoff_run("static", built(EXTRACTED, "extract"), tmp_path / "static")
+
+    # the worst state with EN_N high, as the bench names it
+    state = int(figures["idd_off_state"])
+    found = separate_point(tmp_path, "point_off_worst", {bit: 1 for bit in range(8) if state >> bit & 1}, 1)
+    print(f"state {state}, EN_N high: bench {figures['idd_off_na']:.4f} nA, operating point {found['supply_na']:.4f} nA")
+    assert figures["idd_off_na"] == pytest.approx(found["supply_na"], rel=0.01)
+
+    # the worst input high with EN_N low
+    index = int(figures["idd_on_input"])
+    found = separate_point(tmp_path, "point_on_worst", {index: 1}, 0)
+    print(f"A{index} high, EN_N low: bench {figures['idd_on_ua']:.4f} uA, operating point {found['supply_na'] / 1e3:.4f} uA")
+    assert figures["idd_on_ua"] == pytest.approx(found["supply_na"] / 1e3, rel=0.01)

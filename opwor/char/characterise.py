@@ -345,7 +345,8 @@ class PinPlan:
         self.states = pin_states(cell, pin)
 
         # A ratioed cell's static current flows while an input ramps, so its pin energy grows with the slew.
-        self.slews = [slew * NS for slew in cell.slews] if cell.kind == "ratioed" else [NOMINAL_SLEW]
+        ratioed = cell.kind == "ratioed" and pin in cell.used
+        self.slews = [slew * NS for slew in cell.slews] if ratioed else [NOMINAL_SLEW]
         self.results = {}
 
     def jobs(self):
