@@ -6,29 +6,29 @@ CI must finish within 60 minutes on a machine that has 8 cores now and may have 
 Measured stages
 ---------------
 
-These figures come from ``bash .ci/run`` on a clean clone of main at commit 7162b7c, with HOME unset, on the 8-core machine of this release. The library then held ``opwor_tap_1`` and ``opwor_domino_or8_1``.
+These figures come from ``bash .ci/run`` on a clean clone of main at commit 99a1f0e, with HOME unset, on the 8-core machine of this release. The library then held ``opwor_tap_1``, ``opwor_domino_or8_1`` and ``opwor_pseudo_nor8_1``.
 
 ================  ========  ========  ==========================================
 Stage             Wall (s)  Core (s)  What it runs
 ================  ========  ========  ==========================================
-setup             5.2       5.1       build/venv, with jinja2 and pytest
-layouts           0.2       0.2       ``python -m opwor.layout``, two slices
-lef               0.9       0.9       ``python -m opwor.views.lef`` (Magic)
-extraction        1.1       2.1       ``signoff extract``
-characterisation  111.7     417.8     ``python -m opwor.char``, both corners
+setup             5.9       5.8       build/venv, with jinja2 and pytest
+layouts           0.3       0.3       ``python -m opwor.layout``, three slices
+lef               1.3       1.3       ``python -m opwor.views.lef`` (Magic)
+extraction        1.3       2.7       ``signoff extract``
+characterisation  167.4     726.1     ``python -m opwor.char``, both corners
 liberty           0.1       0.1       ``python -m opwor.char.liberty``
-verilog           0.1       0.1       ``python -m opwor.views.verilog``
-tests             11.3      11.5      pytest, 251 cases and one listed miss
-signoff           25.2      74.1      ``signoff run signoff/opwor.toml``
+verilog           0.3       0.3       ``python -m opwor.views.verilog``
+tests             20.7      20.9      pytest, 298 cases and one listed miss
+signoff           54.9      147.8     ``signoff run signoff/opwor.toml``
 ================  ========  ========  ==========================================
 
-The whole run took 157 s of wall time. The first release's run, before the characteriser, took 43 s, with 22.6 s of wall time and 103.6 s of core time in ``signoff run``, so expect a spread of about a quarter between runs.
+The whole run took 253 s of wall time. The run at commit 6bf72c0, one commit earlier, took 242 s, with 149.1 s and 673.6 s for the characterisation and 63.8 s and 177.5 s for ``signoff run``, and the run at 7162b7c with two slices took 157 s, so expect a spread of about a tenth between runs.
 
-The characterisation ran 743 transient analyses and 512 operating points at each corner. Pinned to 2 cores (``taskset -c 0,1``), the same characterisation took 219 s of wall time and 398 s of core time, and its results were the same to the last digit as on 8 cores. It costs about 0.27 core-seconds for each transient analysis, leakage included.
+The characterisation ran 1,018 transient analyses and 1,024 operating points at each corner. At commit 6bf72c0, with 1,038 transients for each corner, the same characterisation pinned to 2 cores (``taskset -c 0,1``) took 368 s of wall time and 689 s of core time, and its results were the same to the last digit as on 8 cores. It costs about 0.34 core-seconds for each transient analysis, leakage included, against 0.27 measured when the library held only the domino OR and the tap slice.
 
 The first release's ``signoff run`` pinned to 2 cores took 54 s of wall time and 97 s of core time.
 
-Inside ``signoff run``, the checks that take time were run one group at a time with ``--only`` on the same two slices, on 8 cores:
+Inside ``signoff run``, the checks that take time were run one group at a time with ``--only`` on the domino OR and the tap slice, before the pseudo-NMOS NOR was added, on 8 cores:
 
 ============================================  ========  ========
 Checks                                        Wall (s)  Core (s)
@@ -65,16 +65,16 @@ Stage                              Core-minutes     Wall on 8 cores     Wall on 
 =================================  ===============  ==================  ==================
 Setup                              0.2              0.3                 0.3
 Layouts, extraction, LEF           1.5              0.5                 1
-Characterisation (projected)       27               4                   14
+Characterisation (projected)       34               5                   17
 Block place and route (plan)       8                3                   5
 Own tests (plan budget)            6                1                   3
 Array-level benches (plan budget)  5                1                   3
 ``signoff run`` (projected)        35               10                  20
-Total                              83               20                  46
+Total                              90               21                  49
 =================================  ===============  ==================  ==================
 
-The characterisation line assumes about 3,000 transient analyses for each corner once all 15 cells are characterised, against the plan's cap of 3,500, at the measured 0.27 core-seconds each. The domino OR alone takes 737 of them, most for its 255 side states of PCLK, its 200 data arcs and the bisections of its clock checks.
+The characterisation line assumes about 3,000 transient analyses for each corner once all 15 cells are characterised, against the plan's cap of 3,500, at the measured 0.34 core-seconds each. The domino OR alone takes 737 of them, most for its 255 side states of PCLK, its 200 data arcs and the bisections of its clock checks, and the pseudo-NMOS NOR 275. At this cost the line comes to 34 core-minutes, past the 30 that the plan gives it, so either the later cells stay under about 2,600 transients for each corner or the cost of a run comes down.
 
-The ``signoff run`` line adds up drc (15 slices at 23 core-seconds and about 2 core-minutes for the array, 8 core-minutes), abutment (about 6 core-minutes for 14 row cells as measured, 7 for 15), logic (about 13 cells, 5 core-minutes), lvs, pex and LEF (1 core-minute), and an estimate for the checks that have nothing to judge yet: arcs at both corners (5), the routed block's DRC and LVS (6) and the four faults (3). Those last three are guesses and will be replaced by measurements as the parts are built.
+The ``signoff run`` line adds up drc (15 slices at 23 core-seconds and about 2 core-minutes for the array, 8 core-minutes), abutment (about 6 core-minutes for 14 row cells as measured, 7 for 15), logic (about 13 cells, 5 core-minutes), lvs, pex and LEF (1 core-minute), and an estimate for the checks that have nothing to judge yet or judge only part of the library: arcs at both corners (5), the routed block's DRC and LVS (6) and the four faults (3). With three slices, arcs took 51 s of wall time and the two faults 3 s, so the estimates still stand.
 
-The projection fits the 55 minutes of wall time on 2 cores with about 9 minutes to spare, so the plan stands. The margin is thin, and two items can take it away. The abutment check's wall time is set by one long job (about 4 minutes for 14 row cells), and the characterisation's projected 27 core-minutes must hold as cells are added (the plan gives it 30). ``signoff run`` gets a budget of 35 core-minutes, and the stage times that CI prints are compared with it on each run.
+The projection fits the 55 minutes of wall time on 2 cores with about 6 minutes to spare, so the plan stands. The margin is thin, and two items can take it away. The abutment check's wall time is set by one long job (about 4 minutes for 14 row cells), and the characterisation already projects past its own line. ``signoff run`` gets a budget of 35 core-minutes, and the stage times that CI prints are compared with it on each run.

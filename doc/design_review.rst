@@ -24,7 +24,7 @@ Findings that shaped the plan
      - Delay tables of 7 by 7, constraint tables of 4 by 4 and an 8-step bisection come to about 7,200 transients for each corner. Two corners then take about 120 core-minutes, far past 60 minutes on 2 cores.
      - Breaks the CI limit
      - Delay tables are 5 by 5 and constraint tables 3 by 3. The bisection is seeded and stops after 6 steps, and the time step follows the input slew. Every stage has a budget in core-minutes that fits 55 minutes on 2 cores.
-     - The characteriser uses 5 by 5 delay and energy tables, 3 by 3 constraint tables and bisections that check both ends of a bracket seeded by the clock-to-output delay and then halve it 6 times, with the time step set from the slew. ``bash .ci/run`` at commit 7162b7c ran 743 transient analyses at each corner, and its characterisation stage took 111.7 s of wall time and 417.8 s of core time on 8 cores (219 s of wall time on 2 cores). The CI budget page projects the full library from these figures.
+     - The characteriser uses 5 by 5 delay and energy tables, 3 by 3 constraint tables and bisections that check both ends of a bracket seeded by the clock-to-output delay and then halve it 6 times, with the time step set from the slew. ``bash .ci/run`` at commit 99a1f0e ran 1,018 transient analyses at each corner on three slices, and its characterisation stage took 167.4 s of wall time and 726.1 s of core time on 8 cores (368 s of wall time on 2 cores at commit 6bf72c0). The CI budget page projects the full library from these figures. The projected characterisation comes to 34 core-minutes, past its 30, while the whole run still fits 55 minutes on 2 cores.
    * - 3
      - With bus centres at 0.24 + 0.48 k, every bus sat between two of the kit's Metal2 tracks and blocked both, and no supply via stack fitted between the buses.
      - Breaks the routed block and wastes tracks
