@@ -104,7 +104,7 @@ XN10     1.6 / 0.13   Output inverter, pull-down
 
 The pull-downs share one Activ strip with the EN_N device, and EN_N reaches both its gates from its bus through one Via1. RATIO is labelled in the layout, with no pin shape, so that a bench can probe it in the extracted netlist.
 
-The gate was sized for a 20 fF load and a 100 ps input slew at the typical corner. RATIO rises only through the pull-up, so the pull-up is as wide as the 100 uA limit on the static current allows at tt. The pull-downs set how fast RATIO falls against it, and at 0.8 um they hold RATIO below 100 mV at tt and ss, far below the threshold of XN9. A falling output follows RATIO's fall through both inverters, so XP1 and XN10 are the wide devices of the buffer.
+The gate was sized for a 20 fF load and a 100 ps input slew at the typical corner. RATIO rises only through the pull-up, so the pull-up is as wide as the 100 uA row on the static current leaves room for at tt (93.9 uA in the table below). The pull-downs set how fast RATIO falls against it, and at 0.8 um they hold RATIO below 100 mV at tt and ss, far below the threshold of XN9. A falling output follows RATIO's fall through both inverters, so XP1 and XN10 are the wide devices of the buffer.
 
 Two benches prove the ratioed node. Both are commands of ``python -m opwor.proof`` that ``signoff run`` calls at each corner on the extracted netlist:
 

@@ -2,6 +2,7 @@
 
 import math
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -9,7 +10,7 @@ import pytest
 from opwor.char import cell as cell_description
 from opwor.char import liberty, logic, measure, units, waveform
 from opwor.char.cell import CellError
-from opwor.char.characterise import Leakage
+from opwor.char.characterise import Leakage, PinPlan
 from opwor.char.corners import Corner, CornerError, liberty_suffix
 from opwor.char.liberty import LibertyError
 from opwor.char.logic import Function, FunctionError
@@ -863,3 +864,20 @@ def test_model_sections_follow_corner():
     print(f"models: {sections}")
     assert sections["tt"] == ["mos_tt", "mos_tt", "res_typ", "cap_typ", "hbt_typ", "dio_tt", "/kit/ihp-sg13g2/libs.tech/ngspice/models/sg13g2_bondpad.lib"]
     assert sections["ss"] == ["mos_ss", "mos_ss", "res_wcs", "cap_wcs", "hbt_typ", "dio_ss", "/kit/ihp-sg13g2/libs.tech/ngspice/models/sg13g2_bondpad.lib"]
+
+
+# pin plans
+
+@pytest.mark.parametrize("name, pin, count", [
+    ("opwor_pseudo_nor8_1", "A0", 5),
+    ("opwor_pseudo_nor8_1", "EN_N", 5),
+    ("opwor_pseudo_nor8_1", "PCLK", 1),
+    ("opwor_domino_or8_1", "A0", 1),
+])
+def test_pin_plan_slews(name, pin, count):
+    cell = cell_description.load(name)
+    plan = PinPlan(SimpleNamespace(cell=cell), pin)
+    print(f"pins: {name} {pin} runs at {len(plan.slews)} slews")
+    assert len(plan.slews) == count
+    if count > 1:
+        assert plan.slews == [slew * 1e-9 for slew in cell.slews]
