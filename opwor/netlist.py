@@ -4,8 +4,20 @@ import re
 from pathlib import Path
 
 
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+VALUE = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?")
+
+
 class NetlistError(Exception):
     pass
+
+
+def number(text):
+    """A SPICE value with its scale suffix, such as 0.13u or 2.5meg."""
+    match = VALUE.fullmatch(text.strip().lower())
+    if not match:
+        raise NetlistError(f"{text!r} is not a SPICE number")
+    return float(match[1]) * SCALE.get(match[2], 1.0)
 
 
 def subckt_ports(path, name):

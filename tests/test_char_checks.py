@@ -12,6 +12,7 @@ from opwor.char import corners
 from opwor.char.cell import Cell
 from opwor.char.characterise import ArcPlan, Context, LeakagePlan, PinPlan, run_all
 from opwor.char.logic import Function
+from opwor.netlist import number
 from opwor.char.runner import Pool
 from opwor.views import liberty_read
 from tests.extracted_run import built, kit, run_case, typical
@@ -27,7 +28,6 @@ NS = 1e-9
 PF = 1e-12
 PJ = 1e-12
 NW = 1e-9
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
 INPUTS = ["A0", "A1", "A2", "A3", "A4", "A5", "A6", "A7", "PCLK"]
 SPARE = ["CK", "RD", "HCLR_N", "RST_N", "EN_N"]
 
@@ -42,13 +42,6 @@ LOAD = 0.01
 
 # Oxide capacitance per area of sg13_lv_nmos, from the kit's toxo of 2.2404 nm at tt.
 OXIDE = 3.9 * 8.854e-12 / 2.2404e-9
-
-
-def number(text):
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumk])?", text.lower())
-    assert match, f"not a SPICE number: {text!r}"
-    value, suffix = match.groups()
-    return float(value) * (SCALE[suffix] if suffix else 1.0)
 
 
 def capacitors(path):

@@ -18,6 +18,7 @@ from opwor.char.measure import Edge, MeasureError
 from opwor.char.runner import Pool, RunError, fatal_lines
 from opwor.char.units import UnitError
 from opwor.char.waveform import Waveform, WaveformError
+from opwor.netlist import NetlistError, number
 
 CASES = Path(__file__).resolve().parent / "cases" / "char"
 TREE = CASES / "tree"
@@ -881,3 +882,16 @@ def test_pin_plan_slews(name, pin, count):
     assert len(plan.slews) == count
     if count > 1:
         assert plan.slews == [slew * 1e-9 for slew in cell.slews]
+
+
+# SPICE values
+
+@pytest.mark.parametrize("text, value", [("0.13u", 0.13e-6), ("130n", 130e-9), ("2.5MEG", 2.5e6), ("1e-3", 1e-3),
+                                         (".5p", 0.5e-12), ("-4m", -4e-3)])
+def test_spice_number(text, value):
+    assert number(text) == pytest.approx(value, rel=1e-12)
+
+
+@pytest.mark.parametrize("text", ["", "u", "0.13x", "1.2.3", "0.13um", "{vdd}"])
+def test_spice_number_refused(text):
+    refused(NetlistError, lambda: number(text), "not a SPICE number")

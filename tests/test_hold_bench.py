@@ -9,6 +9,7 @@ import pytest
 
 from opwor.bench import BenchError, figures, parse_figures, run_bench
 from opwor.char.runner import fatal_lines
+from opwor.netlist import number
 from tests.extracted_run import run_case
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -21,19 +22,10 @@ CELL = "opwor_domino_or8_1"
 PORTS = ["A0", "A1", "A2", "A3", "A4", "A5", "A6", "A7", "Y", "PCLK",
          "CK", "RD", "HCLR_N", "RST_N", "EN_N", "VDD", "VSS"]
 FIGURES = ["node_min_pct", "y_max_pct"]
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
 
 # synthetic precharged node
 CAPACITANCE = 1e-12
 THRESHOLD = 0.5
-
-
-def number(text):
-    match = re.fullmatch(r"([-+]?\d+\.?\d*(?:e[-+]?\d+)?)(meg|[fpnumk])?", text.lower())
-    if not match:
-        raise ValueError(f"not a number: {text!r}")
-    value, suffix = match.groups()
-    return float(value) * (SCALE[suffix] if suffix else 1.0)
 
 
 def deck_params():

@@ -14,7 +14,7 @@ from opwor.char import corners
 from opwor.char.runner import spiceinit
 from opwor.proof import ratio, static, threshold
 from opwor.proof.run import ProofError, deck, header_text, simulate, standalone
-from tests.extracted_run import built, printed, run_case
+from tests.extracted_run import built, kit, printed, run_case, typical
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "proof"
@@ -30,16 +30,6 @@ TOLERANCE_V = 5e-3
 RATIO_FIGURES = [f"low_a{index}_mv" for index in range(8)] + ["low_max_mv", "threshold_mv", "margin_mv"]
 STATIC_FIGURES = ["idd_off_na", "idd_off_state", "idd_on_ua", "idd_on_input"]
 FIGURE = re.compile(r"^(\w+) = ([-+]?\d+\.?\d*)$")
-
-
-def kit():
-    pdk = os.environ.get("PDK_ROOT", "")
-    assert pdk and (Path(pdk) / "ihp-sg13g2").is_dir(), "PDK_ROOT must name the folder that holds ihp-sg13g2"
-    return pdk
-
-
-def typical():
-    return corners.load()["tt"]
 
 
 def case(name, lines):

@@ -5,6 +5,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
+from opwor import netlist
 from opwor.proof.run import ProofError, deck, simulate
 
 MODEL = "sg13_lv_nmos"
@@ -13,8 +14,6 @@ MODEL = "sg13_lv_nmos"
 CURRENT_PER_SQUARE = 100e-9
 
 STEP_V = 1e-3
-SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
-VALUE = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*")
 
 
 @dataclass(frozen=True)
@@ -40,10 +39,10 @@ class Driven:
 
 
 def number(text):
-    match = VALUE.fullmatch(text.strip().lower())
-    if not match:
-        raise ProofError(f"{text!r} is no number")
-    return float(match[1]) * SCALE.get(match[2], 1.0)
+    try:
+        return netlist.number(text)
+    except netlist.NetlistError as error:
+        raise ProofError(str(error)) from None
 
 
 def subckt_lines(text, cell):
