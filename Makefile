@@ -3,17 +3,55 @@
 PYTHON_EXE ?= python3
 VENV := build/venv
 PY := $(VENV)/bin/python
-CELLS := opwor_tap_1 opwor_domino_or8_1 opwor_pseudo_nor8_1
-CELL ?= $(CELLS)
 STAGE := $(PY) -m opwor.stage
 
+# Every make run gets its own name, so build/stages.tsv holds the stages of one run.
+export OPWOR_RUN := $(shell echo $$PPID-$$(date +%s%N))
 export PDK_ROOT
+
+# check the interpreter
+INTERPRETER := $(shell $(PYTHON_EXE) -c 'import sys; print(sys.executable, sys.prefix, sys.version.split()[0])' 2>/dev/null)
+ifeq ($(INTERPRETER),)
+$(error PYTHON_EXE=$(PYTHON_EXE) does not run; set it to a Python 3.11 with the klayout module)
+endif
+
+# read the cells that signoff/opwor.toml lists
+CELLS := $(shell $(PYTHON_EXE) -m opwor.library cells)
+ifeq ($(CELLS),)
+$(error no cell list could be read from signoff/opwor.toml)
+endif
+
+# check CELL
+CELL ?= $(CELLS)
+ifeq ($(strip $(CELL)),)
+$(error CELL is empty; set it to one or more of $(CELLS), or leave it unset for all of them)
+endif
+ifneq ($(filter-out $(CELLS),$(CELL)),)
+$(error CELL names $(filter-out $(CELLS),$(CELL)), which signoff/opwor.toml does not list)
+endif
+
+# A venv made by another interpreter is made again.
+ifneq ($(INTERPRETER),$(shell cat $(VENV)/interpreter 2>/dev/null))
+.PHONY: $(VENV)/done
+endif
+
+# What each stage writes for the cells in $(1), with all that is made from it later. A stage removes
+# these before it starts and again if it fails, so nothing of an older or failed run is left in build/.
+made_verilog = build/verilog/*.v
+made_lib = build/lib/*.lib $(made_verilog)
+made_char = build/char/*/*.json $(made_lib)
+made_extract = $(1:%=build/extracted/%.spice) $(made_char)
+made_lef = build/lef/opwor_sites.lef $(1:%=build/lef/%.lef)
+made_gds = $(1:%=build/gds/%.gds) $(call made_lef,$(1)) $(call made_extract,$(1))
 
 .PHONY: all check tools venv gds lef extract char lib verilog views test signoff pending clean
 
 all: tools venv gds lef extract char lib verilog
 
 check: all test signoff pending
+
+# Only gds, lef and extract take CELL. The later targets cover the whole library.
+all check char lib verilog views test signoff: override CELL := $(CELLS)
 
 # tools that the flow calls
 tools:
@@ -25,37 +63,34 @@ tools:
 venv: $(VENV)/done
 
 $(VENV)/done: requirements.txt
+	rm -rf $(VENV)
 	$(PYTHON_EXE) -m opwor.stage setup sh -c '$(PYTHON_EXE) -m venv --system-site-packages $(VENV) && \
 		$(VENV)/bin/pip install --no-cache-dir --disable-pip-version-check -q -r requirements.txt'
 	$(PY) -c "import klayout.db, numpy, jinja2, pytest"
+	echo '$(INTERPRETER)' > $(VENV)/interpreter
 	touch $@
 
 gds: venv
-	$(STAGE) layouts $(PY) -m opwor.layout $(CELL)
+	$(STAGE) layouts --clear '$(call made_gds,$(CELL))' $(PY) -m opwor.layout $(CELL)
 
 lef: gds
-	$(STAGE) lef $(PY) -m opwor.views.lef $(CELL)
+	$(STAGE) lef --clear '$(call made_lef,$(CELL))' $(PY) -m opwor.views.lef $(CELL)
 
 extract: gds
-	$(STAGE) extraction signoff extract signoff/opwor.toml
+	$(STAGE) extraction --clear '$(call made_extract,$(CELL))' signoff extract signoff/opwor.toml $(CELL)
 
-# characterise the extracted netlists at every corner, dropping the views made from older results first
 char: extract
-	rm -f build/lib/*.lib build/verilog/*.v
-	$(STAGE) characterisation $(PY) -m opwor.char $(CELLS)
+	$(STAGE) characterisation --clear '$(made_char)' $(PY) -m opwor.char $(CELLS)
 
 lib: char
-	$(STAGE) liberty $(PY) -m opwor.char.liberty $(CELLS)
+	$(STAGE) liberty --clear '$(made_lib)' $(PY) -m opwor.char.liberty $(CELLS)
 
 verilog: lib
-	$(STAGE) verilog $(PY) -m opwor.views.verilog --lib-dir build/lib $(CELLS)
+	$(STAGE) verilog --clear '$(made_verilog)' $(PY) -m opwor.views.verilog --lib-dir build/lib $(CELLS)
 
-# copy the built views over the committed ones
+# copy the built views of the listed cells over the committed ones
 views: lef lib verilog
-	cp build/lef/*.lef lef/
-	mkdir -p lib verilog
-	cp build/lib/*.lib lib/
-	cp build/verilog/*.v verilog/
+	$(PY) -m opwor.views.publish
 
 test: venv verilog
 	$(STAGE) tests $(PY) -m pytest tests

@@ -30,19 +30,24 @@ ven EN_N 0 pwl(0 0 {6*tw+tr} 0 {6*tw+2*tr} {swing} {6*tw+6*tr} {swing} {6*tw+7*t
 .meas tran q_en integ i(ven) from={6*tw+0.5*tr} to={6*tw+4*tr}
 .meas tran q_vss integ i(vvss) from={7*tw+0.5*tr} to={7*tw+4*tr}
 
+* probe the last window's end
+* A run cut short must fail its figures instead of integrating a shorter window.
+* Each figure adds zero times this probe, which fails when the window's end lies past the run.
+.meas tran reach find v(VSS) at={7*tw+4*tr}
+
 * convert to fF
 * A source's current is positive into its plus node, so the charge it delivers is negated.
-.meas tran rail_vdd_ff param='-q_vdd/swing*1e15'
-.meas tran rail_vss_ff param='-q_vss/swing*1e15'
-.meas tran cap_pclk_ff param='-q_pclk/swing*1e15'
-.meas tran cap_ck_ff param='-q_ck/swing*1e15'
-.meas tran cap_rd_ff param='-q_rd/swing*1e15'
-.meas tran cap_hclr_n_ff param='-q_hclr/swing*1e15'
-.meas tran cap_rst_n_ff param='-q_rst/swing*1e15'
-.meas tran cap_en_n_ff param='-q_en/swing*1e15'
+.meas tran rail_vdd_ff param='-q_vdd/swing*1e15+0*reach'
+.meas tran rail_vss_ff param='-q_vss/swing*1e15+0*reach'
+.meas tran cap_pclk_ff param='-q_pclk/swing*1e15+0*reach'
+.meas tran cap_ck_ff param='-q_ck/swing*1e15+0*reach'
+.meas tran cap_rd_ff param='-q_rd/swing*1e15+0*reach'
+.meas tran cap_hclr_n_ff param='-q_hclr/swing*1e15+0*reach'
+.meas tran cap_rst_n_ff param='-q_rst/swing*1e15+0*reach'
+.meas tran cap_en_n_ff param='-q_en/swing*1e15+0*reach'
 
 * pick the largest bus
 * Compare magnitudes so that a negative, unphysical load fails the limit instead of hiding.
-.meas tran bus_cap_ff param='max(max(max(abs(cap_pclk_ff),abs(cap_ck_ff)),max(abs(cap_rd_ff),abs(cap_hclr_n_ff))),max(abs(cap_rst_n_ff),abs(cap_en_n_ff)))'
+.meas tran bus_cap_ff param='max(max(max(abs(cap_pclk_ff),abs(cap_ck_ff)),max(abs(cap_rd_ff),abs(cap_hclr_n_ff))),max(abs(cap_rst_n_ff),abs(cap_en_n_ff)))+0*reach'
 
 .end

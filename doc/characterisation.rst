@@ -12,10 +12,10 @@ Command             What it does
 ``make char``       Characterises every cell at every corner into build/char/CORNER/NAME.json
 ``make lib``        Renders build/lib/opwor_typ_1p20V_25C.lib and build/lib/opwor_slow_1p08V_125C.lib
 ``make verilog``    Writes build/verilog/NAME.v from ``cells/NAME/model.v`` and the built Liberty
-``make views``      Copies the built LEF, Liberty and Verilog over the committed views in lef/, lib/ and verilog/
+``make views``      Copies the built views that signoff/opwor.toml names over the committed ones in lef/, lib/ and verilog/
 ==================  ========================================================================
 
-``make`` runs all of them but the copy. ``signoff run`` reads the committed lib/ and verilog/ files, and its ``rebuilt`` check compares them with the ones just built. After a change to a cell or to the characteriser, run ``make views`` and commit the views with the change.
+``make`` runs all of them but the copy. A stage that fails removes its outputs and those of every later stage, so no older result stays in build/. ``signoff run`` reads the committed lib/ and verilog/ files, and its ``rebuilt`` check compares them with the ones just built. After a change to a cell or to the characteriser, run ``make views`` and commit the views with the change.
 
 The libraries are named as the kit names its own, after process, supply and temperature:
 

@@ -275,3 +275,11 @@ def load(path=DEFAULT):
     if not 0 < template.psd_band_bottom < template.psd_band_top < row:
         raise TemplateError(f"{where}: the pSD band {template.psd_band_bottom} to {template.psd_band_top} is not inside a row")
     return template
+
+
+def load_or_exit(path=DEFAULT):
+    """The template, or an exit with one line that names the fault; the generator and the LEF writer share it."""
+    try:
+        return load(path)
+    except TemplateError as error:
+        raise SystemExit(f"template: {error}") from None

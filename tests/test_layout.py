@@ -8,12 +8,13 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from opwor import library
 from opwor import template as slice_template
 from opwor.layout.canvas import Canvas, LayoutError
 from opwor.layout.layers import gds
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ("opwor_tap_1", "opwor_domino_or8_1")
+CELLS = tuple(library.cells())
 TEMPLATE = slice_template.load()
 SITE = TEMPLATE.site("opwor_slice")
 

@@ -5,11 +5,12 @@ from pathlib import Path
 
 import pytest
 
+from opwor import library
 from opwor import template as slice_template
 from opwor.views import lef
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ["opwor_tap_1", "opwor_domino_or8_1"]
+CELLS = library.cells()
 
 
 def pins(text):

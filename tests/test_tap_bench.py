@@ -1,6 +1,7 @@
 """Tap bench tests."""
 
 import re
+import subprocess
 import tomllib
 from pathlib import Path
 
@@ -242,3 +243,47 @@ def test_fixture_matches_extraction():
     kept = FIXTURE.read_text().split("\n", 1)[1]
     print(f"fixture: comparing with {built}")
     assert kept == built.read_text(), "the tap's extraction changed: copy it into the fixture again"
+
+
+def cut_deck(folder, periods, guarded=True):
+    text = DECK.read_text()
+    if not guarded:
+        text = re.sub(r"^\.meas tran reach .*\n", "", text.replace("+0*reach", ""), flags=re.MULTILINE)
+        assert "reach" not in text.split("* convert to fF", 1)[1]
+    full = ".tran 1p {8*tw} 0 5p"
+    assert text.count(full) == 1, "the tap deck's transient changed"
+    path = Path(folder) / f"tap_{periods}.sp"
+    path.write_text(text.replace(full, f".tran 1p {{{periods}*tw}} 0 5p"))
+    return path
+
+
+@pytest.mark.parametrize("periods", ["6.5", "7.2"])
+def test_cut_short_fails(tmp_path, periods):
+    deck = cut_deck(tmp_path, periods)
+    print(f"tap deck cut to {periods} periods: {deck.name}")
+
+    # run through the bench runner
+    with pytest.raises(BenchError) as error:
+        run_bench(deck, FIXTURE, tmp_path / "bench", FIGURES)
+    print(f"raised: {str(error.value).splitlines()[0]}")
+
+    # run the deck text as signoff does, without the bench runner
+    plain = tmp_path / "plain"
+    plain.mkdir()
+    (plain / ".spiceinit").write_text("set num_threads=1\n")
+    lines = ["* cut tap deck", ".param vdd=1.2", f".include {FIXTURE}", f".include {deck}", ".end"]
+    (plain / "run.sp").write_text("\n".join(lines) + "\n")
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=plain, capture_output=True, text=True, timeout=60)
+    printed = re.findall(r"^\s*rail_vss_ff\s*=\s*(\S*)", result.stdout + "\n" + result.stderr, re.MULTILINE)
+    print(f"plain ngspice: rail_vss_ff = {printed}")
+    assert printed == ["failed"]
+
+
+def test_cut_short_unguarded_fails(tmp_path):
+    deck = cut_deck(tmp_path, "6.5", guarded=False)
+    print(f"tap deck without its probe, cut to 6.5 periods: {deck.name}")
+
+    # run and expect the empty window to fail it
+    with pytest.raises(BenchError, match="q_vss") as error:
+        run_bench(deck, FIXTURE, tmp_path, FIGURES)
+    print(f"raised: {error.value}")

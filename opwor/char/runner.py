@@ -38,6 +38,13 @@ def spiceinit(osdi_lines):
     return "\n".join(["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"] + osdi_lines) + "\n"
 
 
+def joined(stdout, stderr):
+    """stdout then stderr, with stderr on a fresh line so that no message is glued to stdout's last line."""
+    if stdout and stderr and not stdout.endswith("\n"):
+        stdout += "\n"
+    return stdout + stderr
+
+
 def fatal_lines(text):
     return [line.strip() for line in text.splitlines() if FATAL.search(line) and not TITLE.match(line)]
 
@@ -84,7 +91,7 @@ def ngspice(folder, deck, name, environment=None, timeout=TIMEOUT_S):
                                 timeout=timeout)
     except subprocess.TimeoutExpired:
         raise RunError(f"{name}: ngspice passed {timeout} s") from None
-    output = result.stdout + result.stderr
+    output = joined(result.stdout, result.stderr)
     (Path(folder) / "deck.out").write_text(output)
 
     # fail on exit code or fatal lines

@@ -6,6 +6,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
+from opwor.bench import NUMBER
 from opwor.char import corners
 from opwor.char.runner import RunError, ngspice, spiceinit
 from opwor.template import ROOT
@@ -17,7 +18,6 @@ CELL = "opwor_pseudo_nor8_1"
 TIMEOUT_S = 300
 
 READING = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S*)\s*$")
-NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 
 
 class ProofError(Exception):

@@ -4,10 +4,10 @@ import argparse
 import os
 import re
 import sys
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from opwor import library
 from opwor.char import corners
 from opwor.template import ROOT
 from opwor.views import liberty_read
@@ -214,17 +214,10 @@ def check_library(typical, listed, config, model_dir, requested):
 
 
 def listed_cells(config):
-    path = Path(config)
-    if not path.is_file():
-        raise VerilogError(f"{path}: not found")
     try:
-        library = tomllib.loads(path.read_text()).get("library")
-    except tomllib.TOMLDecodeError as error:
-        raise VerilogError(f"{path}: cannot be read as TOML ({error})")
-    cells = library.get("cells") if isinstance(library, dict) else None
-    if not isinstance(cells, list) or not all(isinstance(name, str) for name in cells):
-        raise VerilogError(f"{path}: [library] cells is missing or not a list of names")
-    return cells
+        return library.cells(Path(config), root=Path.cwd())
+    except library.LibraryError as error:
+        raise VerilogError(str(error)) from None
 
 
 def number(value):

@@ -17,11 +17,17 @@ What is not built yet is listed in `signoff/pending`, one row each.
 | Command | What it does |
 |---|---|
 | `make` | Sets up build/venv, then builds every layout, LEF view, extracted netlist, characterisation, Liberty library and Verilog model |
-| `make check` | Runs `make`, the pytest suite and `signoff run signoff/opwor.toml`, then prints signoff/pending |
+| `make check` | Runs `make`, the pytest suite and `signoff run signoff/opwor.toml`, then prints signoff/pending after the verdict |
 
-Smaller targets are `make gds CELL=NAME`, `make lef`, `make extract`, `make char`, `make lib`, `make verilog`, `make test`, `make signoff` and `make views`. The last one copies the LEF, Liberty and Verilog files just built over the committed ones in lef/, lib/ and verilog/, which `signoff run` then compares with each rebuild. The characteriser is described in doc/characterisation.rst.
+Before the first run, set `PDK_ROOT` to the folder that holds `ihp-sg13g2`, and set `PYTHON_EXE` to a Python 3.11 that has the `klayout` module (the default is `python3`). The first `make` creates build/venv from `PYTHON_EXE` and installs the pinned packages of requirements.txt, so it needs the package index. The venv is made again when requirements.txt or `PYTHON_EXE` changes.
 
-`.ci/run` installs what it needs, calls `make check` and prints the wall and core time of each stage.
+The verdict is the last line that `signoff run` prints. SIGNOFF OPEN exits 0, so `make check` succeeds while rows are open in signoff/pending. The library is signed off only on SIGNOFF PASS.
+
+Smaller targets are `make gds`, `make lef`, `make extract`, `make char`, `make lib`, `make verilog`, `make test`, `make signoff` and `make views`. Only `make gds`, `make lef` and `make extract` take `CELL=NAME` (one or more names that signoff/opwor.toml lists). Every later target works on all listed cells whatever `CELL` says, because a Liberty library and the sign-off cover the whole library. `make views` copies the LEF, Liberty and Verilog views just built of the cells and corners that signoff/opwor.toml lists over the committed ones in lef/, lib/ and verilog/, which `signoff run` then compares with each rebuild. It copies nothing unless every one of them is built. The characteriser is described in doc/characterisation.rst.
+
+Each stage first removes what it writes and everything that later stages make from it, and removes them again if it fails. A failed `make` therefore leaves no older output in build/ that a later step or `signoff run` could take for current. build/stages.tsv holds the wall and core time of each stage of the last `make` run, which `.ci/run` prints after `make check`.
+
+`.ci/run` installs the system packages that it needs, runs `make check` with an empty HOME, and prints the stage times and signoff/pending.
 
 ## Tools
 
