@@ -79,7 +79,7 @@ Findings that shaped the plan
      - The tap and fill benches bounded rail and bus resistance. signoff extracts no resistance from a cell without transistors, so those benches had nothing, or zero, to report.
      - Breaks a check
      - The benches bound the capacitance that a slice adds to each bus and rail. The slice deck computes resistance from the drawn geometry.
-     - The ``tap`` bench (``benches/tap.sp``) under the spec row ``tap_bus_load`` at tt and ss, and ``tests/test_tap_bench.py``, which compares the bench with the capacitors of the extracted netlist. The slice deck's resistance report is not built yet.
+     - The ``tap`` bench (``benches/tap.sp``) under the spec row ``tap_bus_load`` at tt and ss, and ``tests/test_tap_bench.py``, which compares the bench with the capacitors of the extracted netlist. Its cut-short cases run the deck with the transient ended at 6.5 and 7.2 periods and show that ``rail_vss_ff`` then reads ``failed`` instead of zero. Every figure of the deck is tied to the same probe at the end of the last window. The slice deck's resistance report is not built yet.
    * - 14
      - The study set slice area (101.6 um2 for every cell) against kit-cell area, so the wide gates always came out 2.5 to 3.5 times larger, however well they were drawn.
      - Costs a headline result
