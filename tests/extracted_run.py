@@ -7,6 +7,8 @@ from pathlib import Path
 
 from opwor.char import corners
 
+ROOT = Path(__file__).resolve().parent.parent
+
 
 def kit():
     pdk = os.environ.get("PDK_ROOT", "")
@@ -57,3 +59,12 @@ def run_case(folder, name, case, netlist, params):
 def printed(output):
     return dict((key, float(value)) for key, value in
                 re.findall(r"^(\w+)\s*=\s*([-+]?[\d.]+(?:e[-+]?\d+)?)", output, re.MULTILINE))
+
+
+def write_case(folder, name, lines):
+    """Write a test's own input file into tests/cases and return its path."""
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / name
+    path.write_text("\n".join(lines) + "\n")
+    print(f"case {path.relative_to(ROOT)}")
+    return path

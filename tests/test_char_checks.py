@@ -15,7 +15,7 @@ from opwor.char.logic import Function
 from opwor.netlist import number
 from opwor.char.runner import Pool
 from opwor.views import liberty_read
-from tests.extracted_run import built, kit, run_case, typical
+from tests.extracted_run import built, kit, run_case, typical, write_case
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "char_checks"
@@ -164,11 +164,8 @@ def switch_cell():
         f"cinternal Y VSS {INTERNAL:g}",
         f".ends {SWITCH}",
     ]
-    CASES.mkdir(parents=True, exist_ok=True)
-    path = CASES / f"{SWITCH}.spice"
-    path.write_text("\n".join(lines) + "\n")
-    print(f"case {path.relative_to(ROOT)}: {RESISTANCE:g} ohm switches, {INTERNAL:g} F inside")
-    return path
+    print(f"switch cell: {RESISTANCE:g} ohm switches, {INTERNAL:g} F inside")
+    return write_case(CASES, f"{SWITCH}.spice", lines)
 
 
 def test_arc_energy_of_switch_cell(tmp_path):

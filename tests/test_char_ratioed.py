@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from tests.extracted_run import built, printed, run_case, typical
+from tests.extracted_run import built, printed, run_case, typical, write_case
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "ratioed"
@@ -22,14 +22,6 @@ def result():
     return json.loads(built(RESULT, "char").read_text())
 
 
-def write_case(name, lines):
-    CASES.mkdir(parents=True, exist_ok=True)
-    path = CASES / f"{name}.sp"
-    path.write_text("\n".join(lines) + "\n")
-    print(f"case {path.relative_to(ROOT)}")
-    return path
-
-
 def leakage(found, when):
     values = [state["value"] for state in found["leakage"] if state["when"] == when]
     assert len(values) == 1, f"leakage state {when} appears {len(values)} times"
@@ -39,7 +31,7 @@ def leakage(found, when):
 # leakage
 
 def operating_point(tmp_path, name, a0, enable):
-    case = write_case(name, [
+    case = write_case(CASES, f"{name}.sp", [
         f"* {CELL} supply power with A0 at {a0} and EN_N at {enable}",
         INSTANCE,
         "vvdd VDD 0 {vdd}",
@@ -77,7 +69,7 @@ def energy_case(name, vdd, slew, load):
     """A0 falls then rises; static power comes from operating points of both states."""
     ramp = slew / 0.6
     fall, rise, stop = 1e-9, 3e-9, 5e-9
-    return write_case(name, [
+    return write_case(CASES, f"{name}.sp", [
         f"* {CELL} energy of A0 to Y against static power from operating points",
         INSTANCE,
         f"cload Y 0 {load:.6g}",

@@ -10,7 +10,7 @@ import pytest
 from opwor.bench import BenchError, figures, parse_figures, run_bench
 from opwor.char.runner import fatal_lines
 from opwor.netlist import number
-from tests.extracted_run import run_case
+from tests.extracted_run import run_case, write_case
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "hold.sp"
@@ -72,11 +72,8 @@ def synthetic(name, resistance, node="X"):
     ]
 
     # write the case
-    CASES.mkdir(parents=True, exist_ok=True)
-    path = CASES / f"{name}.spice"
-    path.write_text("\n".join(lines) + "\n")
-    print(f"case {path.relative_to(ROOT)}: leak {resistance} ohm on {node}")
-    return path
+    print(f"synthetic {name}: leak {resistance} ohm on {node}")
+    return write_case(CASES, f"{name}.spice", lines)
 
 
 def close(value, expected):

@@ -240,3 +240,13 @@ def test_template_message_same_for_lef(tmp_path):
         messages_seen.append(result.stderr.strip())
     assert messages_seen[0] == messages_seen[1]
     assert messages_seen[0].startswith("template:")
+
+
+def test_lef_without_kit(tmp_path):
+    environment = {key: value for key, value in os.environ.items() if key != "PDK_ROOT"}
+    result = subprocess.run([str(VENV / "bin" / "python"), "-m", "opwor.views.lef", TAP, "--out", str(tmp_path)],
+                            cwd=ROOT, capture_output=True, text=True, timeout=120, env=environment)
+    print(f"lef: exit {result.returncode}, {result.stderr.strip()}")
+    assert result.returncode != 0
+    assert result.stderr.strip() == "lef: PDK_ROOT is not set"
+    assert not any(tmp_path.iterdir())

@@ -14,7 +14,7 @@ from opwor.char import corners
 from opwor.char.runner import spiceinit
 from opwor.proof import ratio, static, threshold
 from opwor.proof.run import ProofError, deck, header_text, simulate, standalone
-from tests.extracted_run import built, kit, printed, run_case, typical
+from tests.extracted_run import built, kit, printed, run_case, typical, write_case
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "proof"
@@ -33,11 +33,7 @@ FIGURE = re.compile(r"^(\w+) = ([-+]?\d+\.?\d*)$")
 
 
 def case(name, lines):
-    CASES.mkdir(parents=True, exist_ok=True)
-    path = CASES / f"{name}.spice"
-    path.write_text("\n".join(lines) + "\n")
-    print(f"case {path.relative_to(ROOT)}")
-    return path
+    return write_case(CASES, f"{name}.spice", lines)
 
 
 def cell_case(name, devices, subckt=".subckt", cell=CELL):
@@ -399,9 +395,7 @@ def test_static_end_to_end(tmp_path, netlist):
 def separate_point(tmp_path, name, levels, enable):
     """RATIO and the supply current of the extracted cell in one state, from a deck of its own."""
     sources = [f"va{index} A{index} 0 {{{levels.get(index, 0)}*vdd}}" for index in range(8)]
-    path = CASES / f"{name}.sp"
-    CASES.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join([
+    path = write_case(CASES, f"{name}.sp", [
         f"* {CELL} operating point, inputs {sorted(levels)} high, EN_N at {enable}",
         f"xdut A0 A1 A2 A3 A4 A5 A6 A7 Y LOW LOW LOW LOW LOW EN_N VDD VSS {CELL}",
         "vvdd VDD 0 {vdd}",
@@ -415,8 +409,7 @@ def separate_point(tmp_path, name, levels, enable):
         "let supply_na = -i(vvdd) * 1e9",
         "print ratio_mv supply_na",
         ".endc",
-    ]) + "\n")
-    print(f"case {path.relative_to(ROOT)}")
+    ])
     output = run_case(tmp_path, name, path, EXTRACTED, {})
     return printed(output)
 

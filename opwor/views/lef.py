@@ -62,8 +62,6 @@ def cell_lef(cell, template, gds, out, work):
                 f"set symmetry {site.symmetry}\nsource {SCRIPT}\n")
     script = work / f"{cell}.tcl"
     script.write_text(preamble)
-    if not os.environ.get("PDK_ROOT"):
-        raise LefError("PDK_ROOT is not set")
     rc = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc"
     log = work / f"{cell}.magic.txt"
     with log.open("w") as handle:
@@ -102,6 +100,8 @@ def main(argv=None):
     parser.add_argument("--template", default=str(slice_template.DEFAULT))
     args = parser.parse_args(argv)
 
+    if not os.environ.get("PDK_ROOT"):
+        raise SystemExit("lef: PDK_ROOT is not set")
     template = slice_template.load_or_exit(args.template)
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
