@@ -8,6 +8,7 @@ STAGE := $(PY) -m opwor.stage
 # Every make run gets its own name, so build/stages.tsv holds the stages of one run.
 export OPWOR_RUN := $(shell echo $$PPID-$$(date +%s%N))
 export PDK_ROOT
+export FLOW_HOME
 
 # check the interpreter
 INTERPRETER := $(shell $(PYTHON_EXE) -c 'import sys; print(sys.executable, sys.prefix, sys.version.split()[0])' 2>/dev/null)
@@ -40,23 +41,25 @@ endif
 made_verilog = build/verilog/*.v
 made_lib = build/lib/*.lib $(made_verilog)
 made_char = build/char/*/*.json $(made_lib)
-made_extract = $(1:%=build/extracted/%.spice) $(made_char)
+made_block = build/block
+made_extract = $(1:%=build/extracted/%.spice) $(made_char) $(made_block)
 made_lef = build/lef/opwor_sites.lef $(1:%=build/lef/%.lef)
 made_gds = $(1:%=build/gds/%.gds) $(call made_lef,$(1)) $(call made_extract,$(1))
 
-.PHONY: all check tools venv gds lef extract char lib verilog views test signoff pending clean
+.PHONY: all check tools venv gds lef extract char lib verilog block views test signoff pending clean
 
-all: tools venv gds lef extract char lib verilog
+all: tools venv gds lef extract char lib verilog block
 
 check: all test signoff pending
 
 # Only gds, lef and extract take CELL. The later targets cover the whole library.
-all check char lib verilog views test signoff: override CELL := $(CELLS)
+all check char lib verilog block views test signoff: override CELL := $(CELLS)
 
 # tools that the flow calls
 tools:
 	@test -n "$(PDK_ROOT)" && test -d "$(PDK_ROOT)/ihp-sg13g2" || { echo "tools: PDK_ROOT must hold ihp-sg13g2"; exit 1; }
-	@for tool in magic netgen klayout ngspice iverilog signoff; do \
+	@test -n "$(FLOW_HOME)" && test -f "$(FLOW_HOME)/platforms/ihp-sg13g2/IHP_rcx_patterns.rules" || { echo "tools: FLOW_HOME must hold platforms/ihp-sg13g2"; exit 1; }
+	@for tool in magic netgen klayout ngspice iverilog openroad signoff; do \
 		command -v $$tool >/dev/null || { echo "tools: $$tool is not on PATH"; exit 1; }; \
 	done
 
@@ -87,6 +90,10 @@ lib: char
 
 verilog: lib
 	$(STAGE) verilog --clear '$(made_verilog)' $(PY) -m opwor.views.verilog --lib-dir build/lib $(CELLS)
+
+# place and route the column block with the slices as now drawn, then check and time it
+block: extract
+	$(STAGE) block --clear '$(made_block)' $(PY) -m opwor.block
 
 # copy the built views of the listed cells over the committed ones
 views: lef lib verilog

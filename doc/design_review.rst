@@ -1,7 +1,7 @@
 Design review
 =============
 
-This page holds the findings that shaped the Opwor plan, the cases found in a later reading of it, and the findings of a design review of the rules written for those cases. Each row gives the failing case, how much it matters, what the plan does about it, and the test or signoff run that covers it. Where that test or run does not exist yet, the row is marked not yet covered and names the part that will cover it. Use the table to see why the template, the benches and the flow are as they are, and which check will tell you when a fix stops holding. The findings of the first table come from Design review of the Opwor plan, restated here in brief.
+This page holds the findings that shaped the Opwor plan, the findings of the review that put the routed block ahead of the sequential cells, the cases found in a later reading of the plan, and the findings of a design review of the rules written for those cases. Each row gives the failing case, how much it matters, what the plan does about it, and the test or signoff run that covers it. Where that test or run does not exist yet, the row is marked not yet covered and names the part that will cover it. Use the table to see why the template, the benches and the flow are as they are, and which check will tell you when a fix stops holding. The findings of the first table come from Design review of the Opwor plan, restated here in brief.
 
 Findings that shaped the plan
 -----------------------------
@@ -29,7 +29,7 @@ Findings that shaped the plan
      - With bus centres at 0.24 + 0.48 k, every bus sat between two of the kit's Metal2 tracks and blocked both, and no supply via stack fitted between the buses.
      - Breaks the routed block and wastes tracks
      - Every bus centre is a multiple of 0.48 um, and the buses are grouped from 0.96 um to 7.20 um. The supply enters only through the Metal3 spines of the tap slice.
-     - The template loader refuses a bus centre that is not a multiple of 0.48 um, and ``tests/test_template.py`` tries it with cases just past that limit. ``tests/test_layout.py`` checks that each built slice draws its buses at the template's x. The routed block's drc and lvs are not run yet, because no block exists.
+     - The template loader refuses a bus centre that is not a multiple of 0.48 um, and ``tests/test_template.py`` tries it with cases just past that limit. ``tests/test_layout.py`` checks that each built slice draws its buses at the template's x. In the routed column block, the check ``bus_tracks`` of ``python -m opwor.block.checks`` finds all 108 bus pins of the 18 placed slices on Metal2 tracks, and ``tests/test_block_checks.py`` fails a bus 0.005 um off its track. The block's drc and lvs pass in the ``routed`` check of ``signoff run signoff/opwor.toml``.
    * - 4
      - ADDR0 to ADDR2 ran on Metal3 directly over PCLK, CK and RD, so a Via2 dropped onto ADDR0 would have shorted it to the domino clock.
      - Costs margin and a late template change
@@ -44,7 +44,7 @@ Findings that shaped the plan
      - The 14 rows of the array alternate R0 and MX, which left VDD as seven separate rails and joined VSS only through the substrate.
      - Breaks lvs and the routed block
      - The tap slice carries Metal3 spines for VDD and VSS, joined to every rail that they cross. The upper supply grid lands on the spines only.
-     - Not yet covered. The array's lvs and the routed block's lvs in signoff.
+     - For the routed column block, the ``routed`` check of ``signoff run signoff/opwor.toml``. Its 3 rows leave VDD on two separate rails, which only the tap columns' spines and the Metal4 and Metal5 grid join, and its lvs matches with one VDD and one VSS. The check ``supply_vias`` finds every supply via below Metal4 on a tap spine of its own net. The array's lvs is not run yet, because no array exists.
    * - 7
      - The hit latches and the counters shared RST_N, so each clear of the hits also wiped every count and the block could not count events.
      - Breaks the block's function
@@ -99,7 +99,47 @@ Findings that shaped the plan
      - Found in a trial placement after the first design review. OpenROAD's detailed router stops with DRT-0206 on a bus net that has a group of pins joined by abutment and one pin elsewhere.
      - Blocks the routed block
      - Bus pins are tied to one net each by ``global_connect``, the bus nets are special, and the block script draws their grid (Metal4 straps with a via stack in every row, Metal5 trunks).
-     - Not yet covered. The routed block's drc and lvs in signoff.
+     - The routed column block. Its six bus nets are special, and the block script draws their grid. The detailed router ends with no violation, and the block's drc and lvs pass in the ``routed`` check of ``signoff run signoff/opwor.toml``. The check ``bus_special`` finds every bus net special, routed and tied to every slice, and ``bus_vias`` finds the via stack of every bus in every slice.
+
+Review of the routed-block-first change
+---------------------------------------
+
+The order of work was changed so that the routed block comes with the central cells, and the pixel array became a cell that the block places as its LEF block. One reviewer read the requirements and the whole plan and worked cases through the change. The findings come from Design review of the Opwor plan, section Review of the routed-block-first change, restated here in brief.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 10 27 30
+
+   * - \#
+     - Finding and failing case
+     - Severity
+     - Fix in the plan
+     - Covered by
+   * - 23
+     - A block below full use leaves an empty site beside a slice that holds no tap. Rails exist only inside slices, so that slice's rails float. ``tapcell`` staggers the taps of R0 and MX rows, so straps over a tap column meet a spine only in every second row.
+     - Breaks lvs of the routed block
+     - Metal1 followpins on every rail. The block script places the tap slices itself, in columns at fixed site indices, and the straps run over those columns.
+     - The routed column block, whose 3 rows of 7 sites leave 3 sites empty. The check ``followpins`` of ``python -m opwor.block.checks`` finds a Metal1 followpin of the right net on every row boundary across the full width, ``taps`` finds the taps on sites 0, 3 and 6 of every row, and ``spine_vias`` finds a Via3 on both spines of every tap, and the block's lvs passes in the ``routed`` check of ``signoff run signoff/opwor.toml``. ``tests/test_block_checks.py`` fails a missing followpin and one 0.005 um short of a row's end. With a tap every third site, each logic slice of this block touches a tap, so its lvs would also pass without the followpins. Only the check ``followpins`` shows that they are there.
+   * - 24
+     - Each array column's buses end as separate pins at the bottom edge, and nothing joins them, so the array's lvs reports the ports open and the bus grid lands only on slices in rows.
+     - Breaks lvs of the array and the block
+     - The array builder joins each bus across all columns in a strip at the array's bottom, one pin a bus. The macro sits on the block's site grid.
+     - Not yet covered. The array's lvs and the routed block's lvs with the array in it.
+   * - 25
+     - Eight hit lines of one column on Metal3 must pass between the NOR's leftmost input and the DBUS keep-out, which holds five wires.
+     - Blocks the array
+     - Hit lines on Metal4, with a Via3, a Metal3 jog and a Via2 onto each input. Array Metal3 stays out of the DBUS and WOR keep-outs, and array Metal4 off the bus tracks and the spines.
+     - Not yet covered. The array floorplan's review, then the array's drc and lvs.
+   * - 26
+     - signoff's logic check runs on every listed cell. The array has logic and no model, so the check cannot run, and without vectors it samples 300 vectors of 6 ns on about 400 transistors, about 30 minutes a corner.
+     - Breaks the CI limit
+     - A Verilog model of the array from the plan, ``precharge = "!PCLK"`` and about 40 steps of 2 ns a column as its own ``vectors``, within 32,000 transistor-nanoseconds a corner.
+     - Not yet covered. The array's logic check in signoff and the CI stage times.
+   * - 27
+     - OpenSTA on the block reports the worst of the other paths and passes, because the array macro has no Liberty and the hit latch's set is a preset arc that OpenSTA does not search by default.
+     - Lets a timing report pass without its main path
+     - The characteriser writes the array's Liberty. The timing script sets ``sta_preset_clear_arcs_enabled`` and fails on an unconstrained endpoint.
+     - ``flow/timing.tcl`` in ``make block`` sets ``sta_preset_clear_arcs_enabled``, fails when an output or a pin of a setup, hold, recovery or removal check has no constrained path, and fails when no path runs from a HIT input to ANY_N. In ``make block`` it found 65 such endpoints and none unconstrained, and reported the path from HIT48 to ANY_N at tt and ss. ``tests/test_block_flow.py`` shows the three failures with PCLK held constant, with no output delay on ANY_N, and with the domino ORs' input arcs disabled. The array's Liberty waits for the array, and the hit latch's arcs for the hit latch.
 
 Cases from the second review
 ----------------------------

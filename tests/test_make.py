@@ -28,12 +28,11 @@ def interpreter():
     return stamp.read_text().split()[0]
 
 
-@pytest.fixture
-def project(tmp_path):
+def copy_project(tmp_path, names=SOURCES):
     """The project's sources in a folder of their own, timestamps kept so that make sees the same ages."""
     copy = tmp_path / "project"
     copy.mkdir()
-    for name in SOURCES:
+    for name in names:
         source = ROOT / name
         if source.is_dir():
             shutil.copytree(source, copy / name, ignore=shutil.ignore_patterns("__pycache__"))
@@ -41,6 +40,11 @@ def project(tmp_path):
             shutil.copy2(source, copy / name)
     print(f"make: project copied to {copy}")
     return copy
+
+
+@pytest.fixture
+def project(tmp_path):
+    return copy_project(tmp_path)
 
 
 def make(folder, *words, venv=None):

@@ -1,0 +1,118 @@
+Column block
+============
+
+The column block shows that the slices place and route in a real block. Its netlist, ``blocks/column_block.v``, is a two-level fast-OR of 64 hits. Eight ``opwor_domino_or8_1`` take HIT0 to HIT63, and one ``opwor_pseudo_nor8_1`` takes their outputs ``any0`` to ``any7`` and drives the block output ANY_N low while any hit is high. Every bus is a port of the block, so no bus floats. The tap slices are not in the netlist, because the flow places them.
+
+==============================  =========  =================================================
+Port                            Direction  Meaning
+==============================  =========  =================================================
+HIT0 to HIT63                   input      Hits, rising only while PCLK is high
+PCLK                            input      Domino clock, low precharges and high evaluates
+CK, RD, HCLR_N, RST_N           input      Buses of the sequential slices, passed through
+EN_N                            input      Enable of the pseudo-NMOS NOR, active low
+ANY_N                           output     Low while any hit is high and PCLK is high
+VDD, VSS                        inout      Supply, on Metal5 at both sides
+==============================  =========  =================================================
+
+Floorplan
+---------
+
+The block has 3 rows of 7 ``opwor_slice`` sites, alternating R0 and MX, so neighbouring rows share a rail. The core's lower left corner lies at (4.80 um, 6.72 um), on the kit's Metal2 track grid, and every site is 13.44 um wide, so every bus centre of every placed slice lies on a Metal2 track (pitch 0.48 um, offset 0). The routing tracks come from the kit's technology LEF (``make_tracks`` without arguments), never from the platform's ``make_tracks.tcl``, which gives Metal2 a 0.42 um pitch.
+
+``opwor_tap_1`` fills sites 0, 3 and 6 of every row, so the taps stand at both ends of every row and form columns. A logic slice then always touches a tap, and no point of it lies more than 13.44 um from one, inside the 20 um of rules LU.a and LU.b. OpenROAD's ``tapcell`` is not used, because it staggers the taps of R0 and MX rows. Global and detailed placement put the nine logic slices into the other twelve sites, so three sites stay empty.
+
+The supply grid has three parts:
+
+* Metal1 followpins, 0.44 um wide, on every row boundary over the full core width, so a rail stays whole beside an empty site.
+* Metal4 straps, 0.96 um wide, over each tap column's VDD and VSS spines, with a Via3 array (2 by 2 cuts) onto each spine in every row. No other supply via reaches below Metal4.
+* Metal5 stripes across the block, joined to the straps by Via4 arrays. The block's VDD and VSS pins are their ends at both sides.
+
+The bus nets PCLK, CK, RD, HCLR_N, RST_N and EN_N are tied to every slice's bus pins by ``add_global_connection``, and each is marked special, because OpenROAD's detailed router stops with DRT-0206 on a net whose pins partly touch by abutment. The script draws their grid itself. A Metal4 strap runs over every bus track of every slice column, and in every placed slice a Via2 and a Via3 join it to the slice's Metal2 bus at the slice's mid-height. Below the core, one Metal5 trunk for each bus joins the straps through Via4 and ends in the bus's pin at the left side. The detailed router routes only the other nets, on Metal2 to Metal5.
+
+Building it
+-----------
+
+``make`` builds the block after the slices, and ``make block`` builds it alone from the built layouts in build/gds, the extracted netlists in build/extracted and the committed LEF and Liberty views. ``python -m opwor.block`` runs these steps and stops at the first that fails:
+
+==================  ================================  ==========================================================
+Step                Runs                              Writes in build/block
+==================  ================================  ==========================================================
+Place and route     ``openroad flow/block.tcl``       ``opwor_column_block.odb`` and ``.def``, ``block.log``, ``route_drc.rpt``
+Stream              ``python flow/stream.py``         ``opwor_column_block.gds``, with every slice's own layout merged in
+Checks              ``python -m opwor.block.checks``  nothing (prints one line for each check)
+Timing              ``openroad flow/timing.tcl``      ``opwor_column_block.spef``, ``timing_tt.rpt``, ``timing_ss.rpt``, ``path_tt.txt``, ``path_ss.txt``, ``timing.log``
+Chain               ``python -m opwor.block.chain``   ``chain_tt/chain.txt`` and its ngspice deck
+==================  ================================  ==========================================================
+
+The stage removes build/block before it starts and again if any step fails, so a failed run leaves no database, DEF, GDS or report that ``signoff run`` or a later step could take for current. A new layout of any slice (``make gds``) also removes build/block. The router runs on one thread, so the block comes out the same on every machine. It takes about 15 s.
+
+``signoff run signoff/opwor.toml`` judges the block in its ``routed`` check. It finds every row cell of the library in the block as now drawn, runs the kit's DRC deck on the GDS, and compares the GDS, extracted by Magic, with the database's netlist with each slice's schematic expanded.
+
+The block's own checks
+----------------------
+
+``opwor/block/checks.py`` reads the DEF with the LEF views and the slice template, and fails with one line for each fault. A missing database or DEF, an unreadable file or a missing DEF section also fails.
+
+===============  =====================================================================================
+Check            What it asserts
+===============  =====================================================================================
+``cells``        Every placed cell is a macro of the library's LEF views
+``bus_tracks``   Every bus pin of every placed slice has its centre on a Metal2 track of the DEF, at the template's x in the slice's own frame, and no slice is mirrored in x
+``bus_special``  Every bus net is special and routed, has its block pin, and connects every slice that has the pin
+``bus_vias``     Every placed slice has a Via2 and Via3 stack on each of its buses under a strap of the same net, and every strap reaches its trunk through a Via4
+``supply_vias``  Every supply via below Metal4 is a Via3 that lies inside a tap spine of its own net
+``spine_vias``   Every tap slice has a Via3 on each of its spines under a strap of the same net
+``followpins``   Every row boundary carries a Metal1 followpin of the right net across the full width of the rows
+``taps``         Every row has a tap slice on its first and last site, the taps stand in the same sites in every row, and every other slice lies within 20 um of a tap in its row
+===============  =====================================================================================
+
+``tests/test_block_checks.py`` runs each check on a passing case and on cases just past each limit, for example a bus 0.005 um off its track, a Via3 0.005 um outside its spine and a slice 20.005 um from a tap, and on a missing odb, a DEF with an unknown cell and a cut-off DEF.
+
+Timing
+------
+
+``flow/timing.tcl`` extracts the routed wires with the platform's RC rules (``IHP_rcx_patterns.rules``), writes the SPEF, and times the block with OpenSTA on the committed Liberty at tt and ss under ``blocks/column_block.sdc``. The constraints time the hits against a virtual clock, ``event``, with a 100 ps input transition and 20 fF on ANY_N. PCLK is a clock of its own, so the domino ORs' setup checks of their inputs against PCLK are timed too, and EN_N is held low. The hit-to-ANY_N arcs are those that the characteriser measured with PCLK high after a full precharge.
+
+The script sets ``sta_preset_clear_arcs_enabled``, so that the hit latch's set and clear arcs are searched once it joins the block. It fails when any output or any pin of a setup, hold, recovery or removal check has no constrained path, and when no path runs from a HIT input to ANY_N at either corner. ``tests/test_block_flow.py`` shows each failure: PCLK held constant (64 unconstrained domino inputs), ANY_N without an output delay, and the domino ORs' input arcs disabled, which leaves ANY_N constrained only through PCLK.
+
+The platform's rules hold one RC corner, so the ss timing uses the same typical parasitics as tt, not the worst-case wiring that the specification's ss corner names.
+
+``opwor/block/chain.py`` then checks the tt path in ngspice. It runs the extracted netlists of the path's domino OR and pseudo-NMOS NOR, with the routed wire capacitance of the two nets from the SPEF as lumped loads and the SDC load on ANY_N. It precharges with PCLK low, raises PCLK, then drives the path's HIT input with a ramp of the same 100 ps and measures from its 50% point to ANY_N's. It fails when the two delays differ by more than 15% of ngspice's, or when an output moves on the other edge than the path states.
+
+Figures
+-------
+
+The figures below come from ``make block`` (the steps above), on the committed Liberty of each corner and the SPEF of the routed block. The worst path runs from HIT48 through ``u_or6`` and ``u_nor`` at both corners:
+
+==================================  ===========  ===========
+Point of the path                   tt (ns)      ss (ns)
+==================================  ===========  ===========
+HIT48 rises at the port             0.0000       0.0000
+``u_or6/A0``                        0.0004       0.0004
+``u_or6/Y`` rises                   0.1346       0.1937
+``u_nor/A6``                        0.1359       0.1950
+``u_nor/Y`` falls                   0.2818       0.4369
+ANY_N falls at the port             0.2841       0.4392
+==================================  ===========  ===========
+
+The chain in ngspice, at tt, from ``build/block/chain_tt/chain.txt``:
+
+=========================================  ==========
+Figure                                     Value
+=========================================  ==========
+Wire on ``any6`` (lumped)                  14.22 fF
+Wire on ANY_N (lumped)                     14.49 fF
+Load on ANY_N (SDC)                        20 fF
+HIT48 to ``u_or6/Y``, STA                  0.1346 ns
+HIT48 to ``u_or6/Y``, ngspice              0.1349 ns
+HIT48 to ANY_N falling, STA                0.2841 ns
+HIT48 to ANY_N falling, ngspice            0.2912 ns
+STA over ngspice                           0.976
+=========================================  ==========
+
+STA comes out 2.4% faster than ngspice, well within the 15% that the chain allows. Both see ANY_N fall. The chain leaves out the wires' resistance and the coupling between nets, which the SPEF holds (about 10 fF of ANY_N's wire couples to HIT17 and HIT18), and it drives ``u_or6/A0`` directly, without the HIT48 wire. Each stage takes about half of the path, so a factor of 2 on either stage moves the path by more than 15%. The first stage agrees to 0.3 ps, so most of the difference comes from the NOR and its load.
+
+Area
+----
+
+The die is 103.68 um by 31.92 um (3,309.5 um2), and its core of 3 rows of 7 sites is 94.08 um by 22.68 um (2,133.7 um2). The margins carry the block pins and, below the core, the six bus trunks. Of the 18 placed slices, 9 are taps (50%), and of the 21 sites, 9 hold taps (43%) and 3 are empty. Taps take this share because the block is small. A row of the same tap pitch holds two logic slices for each tap, so a long row tends to a third of its sites.

@@ -16,14 +16,14 @@ What is not built yet is listed in `signoff/pending`, one row each.
 
 | Command | What it does |
 |---|---|
-| `make` | Sets up build/venv, then builds every layout, LEF view, extracted netlist, characterisation, Liberty library and Verilog model |
+| `make` | Sets up build/venv, then builds every layout, LEF view, extracted netlist, characterisation, Liberty library and Verilog model, and the routed column block |
 | `make check` | Runs `make`, the pytest suite and `signoff run signoff/opwor.toml`, then prints signoff/pending after the verdict |
 
-Before the first run, set `PDK_ROOT` to the folder that holds `ihp-sg13g2`, and set `PYTHON_EXE` to a Python 3.11 that has the `klayout` module (the default is `python3`). The first `make` creates build/venv from `PYTHON_EXE` and installs the pinned packages of requirements.txt, so it needs the package index. The venv is made again when requirements.txt or `PYTHON_EXE` changes.
+Before the first run, set `PDK_ROOT` to the folder that holds `ihp-sg13g2`, set `FLOW_HOME` to the OpenROAD flow scripts' `flow` folder (the block takes the platform's RC rules and GDS layer map from `platforms/ihp-sg13g2`), and set `PYTHON_EXE` to a Python 3.11 that has the `klayout` module (the default is `python3`). The first `make` creates build/venv from `PYTHON_EXE` and installs the pinned packages of requirements.txt, so it needs the package index. The venv is made again when requirements.txt or `PYTHON_EXE` changes.
 
 The verdict is the last line that `signoff run` prints. SIGNOFF OPEN exits 0, so `make check` succeeds while rows are open in signoff/pending. The library is signed off only on SIGNOFF PASS.
 
-Smaller targets are `make gds`, `make lef`, `make extract`, `make char`, `make lib`, `make verilog`, `make test`, `make signoff` and `make views`. Only `make gds`, `make lef` and `make extract` take `CELL=NAME` (one or more names that signoff/opwor.toml lists). Every later target works on all listed cells whatever `CELL` says, because a Liberty library and the sign-off cover the whole library. `make views` copies the LEF, Liberty and Verilog views just built of the cells and corners that signoff/opwor.toml lists over the committed ones in lef/, lib/ and verilog/, which `signoff run` then compares with each rebuild. It copies nothing unless every one of them is built. The characteriser is described in doc/characterisation.rst.
+Smaller targets are `make gds`, `make lef`, `make extract`, `make char`, `make lib`, `make verilog`, `make block`, `make test`, `make signoff` and `make views`. Only `make gds`, `make lef` and `make extract` take `CELL=NAME` (one or more names that signoff/opwor.toml lists). Every later target works on all listed cells whatever `CELL` says, because a Liberty library and the sign-off cover the whole library. `make views` copies the LEF, Liberty and Verilog views just built of the cells and corners that signoff/opwor.toml lists over the committed ones in lef/, lib/ and verilog/, which `signoff run` then compares with each rebuild. It copies nothing unless every one of them is built. The characteriser is described in doc/characterisation.rst, and the routed block, which `make block` places, routes, checks and times, in doc/block.rst.
 
 Each stage first removes what it writes and everything that later stages make from it, and removes them again if it fails. A failed `make` therefore leaves no older output in build/ that a later step or `signoff run` could take for current. build/stages.tsv holds the wall and core time of each stage of the last `make` run, which `.ci/run` prints after `make check`.
 
@@ -39,6 +39,8 @@ Each stage first removes what it writes and everything that later stages make fr
 | Magic | 8.3 | LEF views, and extraction inside `signoff extract` |
 | Netgen | 1.5 | LVS inside `signoff run` |
 | ngspice | 45 | Characterisation and benches |
+| OpenROAD | 26Q2, with OpenSTA | Placement, routing, parasitic extraction and timing of the column block |
+| OpenROAD flow scripts | in `$FLOW_HOME` | The ihp-sg13g2 platform's RC rules and GDS layer map, read where they lie |
 | Python | 3.11 with `klayout` and `numpy`, from `$PYTHON_EXE` | Generator, characteriser and tests. build/venv adds the pinned `jinja2` and `pytest` of requirements.txt |
 | Icarus Verilog | 13 | Tests of the generated Verilog models |
 
@@ -52,8 +54,11 @@ The plan names klayout-pex for extraction, which needs Python 3.12. Extraction i
 | `opwor/layout/` | The generator: skeleton, device rows, wires and vias |
 | `opwor/views/` | The LEF writer (a Magic Tcl script and its driver), the Liberty reader and the Verilog writer |
 | `opwor/char/` | The characteriser, its deck templates and the Liberty writer |
+| `opwor/block/` | The block driver that `make block` runs, the block's own checks and the ngspice comparison of its worst path |
 | `opwor/proof/` | The ratio, static and skewed-corner benches of the pseudo-NMOS NOR, which `signoff run` calls as commands |
 | `cells/NAME/` | `layout.py`, the schematic `NAME.spice`, the behavioural model `model.v` and the characterisation description `char.toml` |
+| `blocks/` | The column block's hand-written netlist and its timing constraints |
+| `flow/` | The OpenROAD scripts of the block (place and route, timing) and the KLayout script that streams its GDS |
 | `benches/` | ngspice benches that `signoff run` runs at every corner, directly or through `opwor/proof/` |
 | `lef/` | Committed LEF views, generated by `make lef` and copied by `make views` |
 | `lib/` | Committed Liberty libraries, one for each corner, generated by `make lib` and copied by `make views` |
