@@ -19,7 +19,7 @@ Floorplan
 
 The block has 3 rows of 7 ``opwor_slice`` sites, alternating R0 and MX, so neighbouring rows share a rail. The core's lower left corner lies at (4.80 um, 6.72 um), on the kit's Metal2 track grid, and every site is 13.44 um wide, so every bus centre of every placed slice lies on a Metal2 track (pitch 0.48 um, offset 0). The routing tracks come from the kit's technology LEF (``make_tracks`` without arguments), never from the platform's ``make_tracks.tcl``, which gives Metal2 a 0.42 um pitch.
 
-``opwor_tap_1`` fills sites 0, 3 and 6 of every row, so the taps stand at both ends of every row and form columns. A logic slice then always touches a tap, and no point of it lies more than 13.44 um from one, inside the 20 um of rules LU.a and LU.b. OpenROAD's ``tapcell`` is not used, because it staggers the taps of R0 and MX rows. Global and detailed placement put the nine logic slices into the other twelve sites, so three sites stay empty.
+``opwor_tap_1`` fills sites 0, 3 and 6 of every row, so the taps stand at both ends of every row and form columns. A logic slice then always touches a tap, and no point of it lies more than 13.44 um from one, inside the 20 um of rules LU.a and LU.b. OpenROAD's ``tapcell`` is not used, because it staggers the taps of R0 and MX rows. Global and detailed placement put the nine logic slices into the other twelve sites, so three sites stay empty. Global placement is timing-driven under the block's constraints. Its timing-driven iterations size buffers virtually and always revert them, and because the library has no buffer yet, the kit's ``sg13g2_stdcell`` LEF and typical Liberty are read for that estimate only. The check ``cells`` below fails if any kit cell stays in the block.
 
 The supply grid has three parts:
 
@@ -82,17 +82,17 @@ The platform's rules hold one RC corner, so the ss timing uses the same typical 
 Figures
 -------
 
-The figures below come from ``make block`` (the steps above), on the committed Liberty of each corner and the SPEF of the routed block. The worst path runs from HIT48 through ``u_or6`` and ``u_nor`` at both corners:
+The figures below come from ``make block`` (the steps above), on the committed Liberty of each corner and the SPEF of the routed block. The worst path runs through ``u_or2`` and ``u_nor`` at both corners, from HIT20 on input A4 at tt and from HIT16 on input A0 at ss:
 
 ==================================  ===========  ===========
 Point of the path                   tt (ns)      ss (ns)
 ==================================  ===========  ===========
-HIT48 rises at the port             0.0000       0.0000
-``u_or6/A0``                        0.0004       0.0004
-``u_or6/Y`` rises                   0.1346       0.1937
-``u_nor/A6``                        0.1359       0.1950
-``u_nor/Y`` falls                   0.2818       0.4369
-ANY_N falls at the port             0.2841       0.4392
+HIT rises at the port               0.0000       0.0000
+``u_or2`` input                     0.0006       0.0006
+``u_or2/Y`` rises                   0.1351       0.1943
+``u_nor/A2``                        0.1371       0.1964
+``u_nor/Y`` falls                   0.2822       0.4377
+ANY_N falls at the port             0.2869       0.4424
 ==================================  ===========  ===========
 
 The chain in ngspice, at tt, from ``build/block/chain_tt/chain.txt``:
@@ -100,17 +100,17 @@ The chain in ngspice, at tt, from ``build/block/chain_tt/chain.txt``:
 =========================================  ==========
 Figure                                     Value
 =========================================  ==========
-Wire on ``any6`` (lumped)                  14.22 fF
-Wire on ANY_N (lumped)                     14.49 fF
+Wire on ``any2`` (lumped)                  14.41 fF
+Wire on ANY_N (lumped)                     14.78 fF
 Load on ANY_N (SDC)                        20 fF
-HIT48 to ``u_or6/Y``, STA                  0.1346 ns
-HIT48 to ``u_or6/Y``, ngspice              0.1349 ns
-HIT48 to ANY_N falling, STA                0.2841 ns
-HIT48 to ANY_N falling, ngspice            0.2912 ns
-STA over ngspice                           0.976
+HIT20 to ``u_or2/Y``, STA                  0.1351 ns
+HIT20 to ``u_or2/Y``, ngspice              0.1351 ns
+HIT20 to ANY_N falling, STA                0.2869 ns
+HIT20 to ANY_N falling, ngspice            0.2919 ns
+STA over ngspice                           0.983
 =========================================  ==========
 
-STA comes out 2.4% faster than ngspice, well within the 15% that the chain allows. Both see ANY_N fall. The chain leaves out the wires' resistance and the coupling between nets, which the SPEF holds (about 10 fF of ANY_N's wire couples to HIT17 and HIT18), and it drives ``u_or6/A0`` directly, without the HIT48 wire. Each stage takes about half of the path, so a factor of 2 on either stage moves the path by more than 15%. The first stage agrees to 0.3 ps, so most of the difference comes from the NOR and its load.
+STA comes out 1.7% faster than ngspice, well within the 15% that the chain allows, and both see ANY_N fall. The chain leaves out the wires' resistance and grounds the coupling between nets, which the SPEF holds, and it drives the domino OR's input directly, without the HIT20 wire. Each stage takes about half of the path, so a factor of 2 on either stage moves the path by more than 15%. The first stage agrees to the printed 0.1 ps, so the difference comes from the NOR and its load.
 
 Area
 ----

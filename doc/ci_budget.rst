@@ -6,23 +6,24 @@ CI must finish within 60 minutes on a machine that has 8 cores now and may have 
 Measured stages
 ---------------
 
-These figures come from ``bash .ci/run`` on a clean clone of main at commit 99a1f0e, with HOME unset, on the 8-core machine of this release. The library then held ``opwor_tap_1``, ``opwor_domino_or8_1`` and ``opwor_pseudo_nor8_1``.
+These figures come from ``bash .ci/run`` on a clean clone of main at commit 7d28bde, with HOME unset, on the 8-core machine of this release. The library then held ``opwor_tap_1``, ``opwor_domino_or8_1`` and ``opwor_pseudo_nor8_1``, and ``make`` built the routed column block.
 
 ================  ========  ========  ==========================================
 Stage             Wall (s)  Core (s)  What it runs
 ================  ========  ========  ==========================================
-setup             5.9       5.8       build/venv, with jinja2 and pytest
-layouts           0.3       0.3       ``python -m opwor.layout``, three slices
-lef               1.3       1.3       ``python -m opwor.views.lef`` (Magic)
-extraction        1.3       2.7       ``signoff extract``
-characterisation  167.4     726.1     ``python -m opwor.char``, both corners
-liberty           0.1       0.1       ``python -m opwor.char.liberty``
-verilog           0.3       0.3       ``python -m opwor.views.verilog``
-tests             20.7      20.9      pytest, 298 cases and one listed miss
-signoff           54.9      147.8     ``signoff run signoff/opwor.toml``
+setup             10.6      10.2      build/venv, with jinja2 and pytest
+layouts           0.6       0.6       ``python -m opwor.layout``, three slices
+lef               2.2       2.1       ``python -m opwor.views.lef`` (Magic)
+extraction        2.2       4.2       ``signoff extract``
+characterisation  317.5     1381.3    ``python -m opwor.char``, both corners
+liberty           0.3       0.3       ``python -m opwor.char.liberty``
+verilog           0.5       0.5       ``python -m opwor.views.verilog``
+block             13.5      14.4      ``python -m opwor.block``: place and route, stream, checks, timing, ngspice chain
+tests             89.3      98.3      pytest, 534 cases and one listed miss
+signoff           109.2     332.8     ``signoff run signoff/opwor.toml``, with the routed check
 ================  ========  ========  ==========================================
 
-The whole run took 253 s of wall time. The run at commit 6bf72c0, one commit earlier, took 242 s, with 149.1 s and 673.6 s for the characterisation and 63.8 s and 177.5 s for ``signoff run``, and the run at 7162b7c with two slices took 157 s, so expect a spread of about a tenth between runs.
+The whole run took 548 s of wall time. The characterisation ran the same 1,018 transients for each corner as at commit 99a1f0e, where it took 167.4 s of wall time and 726.1 s of core time, and this release changed nothing in it. It took about twice as long here on the same 8 cores, so expect machines and runs to differ by that much, and compare core time between runs of the same day. The ``routed`` check took 18 s of the signoff stage. The block's tests (``tests/test_block_*.py``) take about 60 s of the tests stage, most of it in the 100 or so runs of the block's checks on small DEF cases and in the OpenROAD runs of the timing script.
 
 The characterisation ran 1,018 transient analyses and 1,024 operating points at each corner. At commit 6bf72c0, with 1,038 transients for each corner, the same characterisation pinned to 2 cores (``taskset -c 0,1``) took 368 s of wall time and 689 s of core time, and its results were the same to the last digit as on 8 cores. It costs about 0.34 core-seconds for each transient analysis, leakage included, against 0.27 measured when the library held only the domino OR and the tap slice.
 
@@ -76,5 +77,9 @@ Total                              90               21                  49
 The characterisation line assumes about 3,000 transient analyses for each corner once all 15 cells are characterised, against the plan's cap of 3,500, at the measured 0.34 core-seconds each. The domino OR alone takes 737 of them, most for its 255 side states of PCLK, its 200 data arcs and the bisections of its clock checks, and the pseudo-NMOS NOR 275. At this cost the line comes to 34 core-minutes, past the 30 that the plan gives it, so either the later cells stay under about 2,600 transients for each corner or the cost of a run comes down.
 
 The ``signoff run`` line adds up drc (15 slices at 23 core-seconds and about 2 core-minutes for the array, 8 core-minutes), abutment (about 6 core-minutes for 14 row cells as measured, 7 for 15), logic (about 13 cells, 5 core-minutes), lvs, pex and LEF (1 core-minute), and an estimate for the checks that have nothing to judge yet or judge only part of the library: arcs at both corners (5), the routed block's DRC and LVS (6) and the four faults (3). With three slices, arcs took 51 s of wall time and the two faults 3 s, so the estimates still stand.
+
+The block line keeps the plan's 8 core-minutes for a block of up to 200 slices and the array. The block of this release, 18 slices, took 14.4 core-seconds at commit 7d28bde.
+
+The run at commit 7d28bde spent about 0.68 core-seconds on each transient analysis, twice the 0.34 above. If that rate holds on the CI machine, the characterisation line doubles to about 68 core-minutes and the whole run no longer fits 55 minutes on 2 cores. Only a run at the two rates on one machine on one day can tell whether the machine or the runs changed, and none was made for this release.
 
 The projection fits the 55 minutes of wall time on 2 cores with about 6 minutes to spare, so the plan stands. The margin is thin, and two items can take it away. The abutment check's wall time is set by one long job (about 4 minutes for 14 row cells), and the characterisation already projects past its own line. ``signoff run`` gets a budget of 35 core-minutes, and the stage times that CI prints are compared with it on each run.

@@ -12,18 +12,24 @@ set platform $::env(FLOW_HOME)/platforms/ihp-sg13g2
 set out build/block
 set design opwor_column_block
 
-# floorplan, in um
-set slice_width 13.44
-set slice_height 7.56
+# The slice frame comes from the template, through the file that python -m opwor.block writes.
+if {![file isfile $out/frame.tcl]} {
+  puts stderr "block: $out/frame.tcl is missing; run the block through python -m opwor.block"
+  exit 1
+}
+source $out/frame.tcl
+
+# floorplan, in um and sites
 set rows 3
 set sites 7
-set tap_sites {0 3 6}
+set tap_step 3
 set core_x 4.80
 set core_y 6.72
 set margin_top 2.52
 set margin_right 4.80
-set buses {PCLK CK RD HCLR_N RST_N EN_N}
-set bus_x {0.96 1.44 1.92 2.40 2.88 3.36}
+set trunk_first 1.26
+set trunk_pitch 0.84
+set trunk_width 0.42
 
 # read the kit and the library
 read_lef $kit/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
@@ -41,6 +47,7 @@ read_lef $kit/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef
 read_liberty $kit/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 read_verilog blocks/column_block.v
 link_design $design
+read_sdc blocks/column_block.sdc
 
 set db [ord::get_db]
 set tech [$db getTech]
@@ -71,12 +78,16 @@ for {set row 0} {$row < $rows} {incr row} {
 }
 make_tracks
 
-# place the tap columns
+# place the tap columns, which must end every row
+if {($sites - 1) % $tap_step != 0} {
+  puts stderr "block: taps every $tap_step sites do not end a row of $sites sites"
+  exit 1
+}
 set tap_master [$db findMaster opwor_tap_1]
 set row_index 0
-foreach row [lsort -command {apply {{a b} {expr {[lindex [[$a getBBox] yMin] 0] - [lindex [[$b getBBox] yMin] 0]}}}} [$block getRows]] {
+foreach row [lsort -command {apply {{a b} {expr {[[$a getBBox] yMin] - [[$b getBBox] yMin]}}}} [$block getRows]] {
   set origin [$row getOrigin]
-  foreach site $tap_sites {
+  for {set site 0} {$site < $sites} {incr site $tap_step} {
     set inst [odb::dbInst_create $block $tap_master "tap_${row_index}_${site}"]
     $inst setOrient [$row getOrient]
     $inst setLocation [expr {[lindex $origin 0] + $site * [dbu $slice_width]}] [lindex $origin 1]
@@ -99,9 +110,11 @@ foreach bus $buses {
 # draw the supply grid
 set_voltage_domain -name CORE -power VDD -ground VSS
 define_pdn_grid -name core -voltage_domains CORE -pins Metal5
-add_pdn_stripe -grid core -layer Metal1 -width 0.44 -followpins
-add_pdn_stripe -grid core -layer Metal4 -width 0.96 -spacing 0.48 -pitch [expr {3 * $slice_width}] \
-  -offset 8.16 -starts_with POWER
+lassign [dict get $spines VDD] vdd_left vdd_right
+lassign [dict get $spines VSS] vss_left vss_right
+add_pdn_stripe -grid core -layer Metal1 -width $rail_width -followpins
+add_pdn_stripe -grid core -layer Metal4 -width [expr {$vdd_right - $vdd_left}] -spacing [expr {$vss_left - $vdd_right}] \
+  -pitch [expr {$tap_step * $slice_width}] -offset [expr {($vdd_left + $vdd_right) / 2}] -starts_with POWER
 add_pdn_stripe -grid core -layer Metal5 -width 1.26 -spacing 0.84 -pitch [expr {2 * $slice_height}] \
   -offset 2.52 -starts_with POWER -extend_to_boundary
 add_pdn_connect -grid core -layers {Metal4 Metal5}
@@ -131,14 +144,14 @@ set bus_via4 [make_via bus_via4 {
   Via4 {-0.095 -0.095 0.095 0.095}
   Metal5 {-0.145 -0.210 0.145 0.210}
 }]
-set spine_via3 [make_via spine_via3 {
-  Metal3 {-0.480 -0.480 0.480 0.480}
-  Via3 {-0.335 -0.335 -0.145 -0.145}
-  Via3 {0.145 -0.335 0.335 -0.145}
-  Via3 {-0.335 0.145 -0.145 0.335}
-  Via3 {0.145 0.145 0.335 0.335}
-  Metal4 {-0.480 -0.480 0.480 0.480}
-}]
+set half [expr {($vdd_right - $vdd_left) / 2}]
+set spine_via3 [make_via spine_via3 [list \
+  Metal3 [list -$half -$half $half $half] \
+  Via3 {-0.335 -0.335 -0.145 -0.145} \
+  Via3 {0.145 -0.335 0.335 -0.145} \
+  Via3 {-0.335 0.145 -0.145 0.335} \
+  Via3 {0.145 0.145 0.335 0.335} \
+  Metal4 [list -$half -$half $half $half]]]
 
 # drop the supply straps onto the tap spines, one via in every row
 set spine_swires [dict create]
@@ -151,26 +164,26 @@ foreach inst [$block getInsts] {
   }
   set box [$inst getBBox]
   set y [expr {([$box yMin] + [$box yMax]) / 2}]
-  foreach {net centre} {VDD 8.16 VSS 9.60} {
+  dict for {net edges} $spines {
+    set centre [expr {([lindex $edges 0] + [lindex $edges 1]) / 2}]
     odb::dbSBox_create [dict get $spine_swires $net] $spine_via3 [expr {[$box xMin] + [dbu $centre]}] $y STRIPE
   }
 }
 
 # place the block pins
-set trunk_pitch 0.84
 set trunk_y {}
 set index 0
 foreach bus $buses {
-  set y [expr {1.26 + $index * $trunk_pitch}]
+  set y [expr {$trunk_first + $index * $trunk_pitch}]
   lappend trunk_y $y
-  place_pin -pin_name $bus -layer Metal5 -location [list 0.42 $y] -pin_size {0.84 0.42}
+  place_pin -pin_name $bus -layer Metal5 -location [list $trunk_width $y] -pin_size [list [expr {2 * $trunk_width}] $trunk_width]
   incr index
 }
 place_pins -hor_layers Metal3 -ver_layers Metal4 -min_distance 1 -min_distance_in_tracks -exclude top:* -exclude bottom:*
 
 # place the cells
 source $platform/setRC.tcl
-global_placement -timing_driven -density 0.7
+global_placement -timing_driven -keep_resize_below_overflow 0 -density 0.75
 detailed_placement
 check_placement -verbose
 
@@ -182,13 +195,15 @@ foreach inst [$block getInsts] {
 }
 set top [dbu [expr {$core_y + $core_h}]]
 set trunk_end 0
-foreach bus $buses x $bus_x y $trunk_y {
+set half_trunk [dbu [expr {$trunk_width / 2}]]
+foreach bus $buses x $bus_x width $bus_width y $trunk_y {
   set swire [odb::dbSWire_create [$block findNet $bus] ROUTED]
+  set half_strap [dbu [expr {$width / 2}]]
   foreach column [lsort -integer [dict keys $columns]] {
     set strap_x [expr {$column + [dbu $x]}]
-    set bottom [expr {[dbu $y] - [dbu 0.21]}]
-    odb::dbSBox_create $swire [$tech findLayer Metal4] [expr {$strap_x - [dbu 0.1]}] $bottom \
-      [expr {$strap_x + [dbu 0.1]}] $top STRIPE
+    set bottom [expr {[dbu $y] - $half_trunk}]
+    odb::dbSBox_create $swire [$tech findLayer Metal4] [expr {$strap_x - $half_strap}] $bottom \
+      [expr {$strap_x + $half_strap}] $top STRIPE
     odb::dbSBox_create $swire $bus_via4 $strap_x [dbu $y] STRIPE
     foreach middle [dict get $columns $column] {
       odb::dbSBox_create $swire $bus_via2 $strap_x $middle STRIPE
@@ -196,8 +211,8 @@ foreach bus $buses x $bus_x y $trunk_y {
     }
     set trunk_end [expr {max($trunk_end, $strap_x + [dbu 0.145])}]
   }
-  odb::dbSBox_create $swire [$tech findLayer Metal5] 0 [expr {[dbu $y] - [dbu 0.21]}] \
-    $trunk_end [expr {[dbu $y] + [dbu 0.21]}] STRIPE
+  odb::dbSBox_create $swire [$tech findLayer Metal5] 0 [expr {[dbu $y] - $half_trunk}] \
+    $trunk_end [expr {[dbu $y] + $half_trunk}] STRIPE
 }
 
 # route the other nets

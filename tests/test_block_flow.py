@@ -7,6 +7,9 @@ from pathlib import Path
 
 import pytest
 
+from opwor import template as slice_template
+from opwor.block.__main__ import BlockError, frame
+from tests.extracted_run import write_case
 from tests.test_make import SOURCES, VENV, copy_project, make, messages
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -60,6 +63,38 @@ def path_points(path):
 
 def arrival(path):
     return float(next(line.split()[1] for line in path.read_text().splitlines() if line.startswith("arrival_ns ")))
+
+
+# frame
+
+def template_case(name, old, new):
+    text = (ROOT / "template" / "slice.toml").read_text()
+    assert text.count(old) == 1, f"{old!r} is not once in the template"
+    return slice_template.load(write_case(CASES, name, text.replace(old, new).splitlines()))
+
+
+def test_frame_follows_template():
+    template = slice_template.load()
+    text = frame(template)
+    print(text)
+    assert "set buses {PCLK CK RD HCLR_N RST_N EN_N}" in text
+    assert "set bus_x {0.96 1.44 1.92 2.4 2.88 3.36}" in text
+    assert "set spines {VDD {7.68 8.64} VSS {9.12 10.08}}" in text
+    assert f"set slice_width {template.site('opwor_slice').width}" in text
+    assert f"set rail_width {template.rail_width}" in text
+
+
+def test_frame_refuses_metal3_bus():
+    template = template_case("dbus_drawn.toml", 'x = 10.56\nwidth = 0.30\ndrawn = false',
+                             'x = 10.56\nwidth = 0.30\ndrawn = true')
+    with pytest.raises(BlockError, match="DBUS are drawn on other layers"):
+        frame(template)
+
+
+def test_frame_refuses_missing_spine():
+    template = template_case("no_vss_spine.toml", '[[spine]]\nnet = "VSS"', '[[spine]]\nnet = "VDD"')
+    with pytest.raises(BlockError, match="one Metal3 spine each of VDD and VSS"):
+        frame(template)
 
 
 # timing
