@@ -82,7 +82,7 @@ The platform's rules hold one RC corner, so the ss timing uses the same typical 
 Figures
 -------
 
-The figures below come from ``make block`` (the steps above), on the committed Liberty of each corner and the SPEF of the routed block. The worst path runs through ``u_or2`` and ``u_nor`` at both corners, from HIT20 on input A4 at tt and from HIT16 on input A0 at ss:
+The figures below come from ``make block`` (the steps above), on the committed Liberty of each corner and the SPEF of the routed block, in ``bash .ci/run`` on a clean clone at commit c51203e. The worst path runs through ``u_or2`` and ``u_nor`` at both corners, from HIT20 on input A4 at tt and from HIT16 on input A0 at ss:
 
 ==================================  ===========  ===========
 Point of the path                   tt (ns)      ss (ns)

@@ -22,7 +22,7 @@ MID = "u_or6/Y"
 OUT = "ANY_N"
 EDGES = {MID: "rise", OUT: "fall"}
 
-# Port order that chain_by_hand.sp types in.
+# Port order that chain_written_out.sp uses.
 PORTS = "A0 A1 A2 A3 A4 A5 A6 A7 Y PCLK CK RD HCLR_N RST_N EN_N VDD VSS".split()
 
 
@@ -176,7 +176,7 @@ def test_bad_input_is_one_line(tmp_path, path, options, message):
 
 # ngspice
 
-def test_chain_against_hand_deck(tmp_path):
+def test_chain_against_written_deck(tmp_path):
     kit()
     for cell in ("opwor_domino_or8_1", "opwor_pseudo_nor8_1"):
         built(EXTRACTED / f"{cell}.spice", "extract")
@@ -191,15 +191,15 @@ def test_chain_against_hand_deck(tmp_path):
         ("any6", "14.2202", "ANY_N", "14.4853", "20.0000")
     ngspice_ns = float(rows["ngspice_ns"])
 
-    # run the deck typed by hand
-    cells = tmp_path / "hand" / "cells.spice"
+    # run the deck written out with its loads as numbers
+    cells = tmp_path / "written" / "cells.spice"
     cells.parent.mkdir(parents=True)
     cells.write_text("".join(f'.include "{EXTRACTED / name}.spice"\n'
                              for name in ("opwor_domino_or8_1", "opwor_pseudo_nor8_1")))
-    output = run_case(tmp_path / "hand", "chain_by_hand", CASES / "chain_by_hand.sp", cells, {})
-    hand_ns = printed(output)["delay"] * 1e9
-    print(f"chain: STA {rows['sta_ns']} ns, ngspice {ngspice_ns} ns; deck by hand {hand_ns:.5f} ns")
-    assert abs(hand_ns - ngspice_ns) <= 0.001
+    output = run_case(tmp_path / "written", "chain_written_out", CASES / "chain_written_out.sp", cells, {})
+    written_ns = printed(output)["delay"] * 1e9
+    print(f"chain: STA {rows['sta_ns']} ns, ngspice {ngspice_ns} ns; written-out deck {written_ns:.5f} ns")
+    assert abs(written_ns - ngspice_ns) <= 0.001
 
 
 def test_swapped_edge_run(tmp_path):

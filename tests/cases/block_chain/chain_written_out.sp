@@ -1,4 +1,4 @@
-* Column chain by hand: HIT48 through u_or6 and u_nor to ANY_N
+* Column chain written out with its loads as numbers: HIT48 through u_or6 and u_nor to ANY_N
 * The run deck sets vdd and includes both extracted cells.
 
 .param slew=0.1n
