@@ -57,7 +57,7 @@ The block's own checks
 Check            What it asserts
 ===============  =====================================================================================
 ``cells``        Every placed cell is a macro of the library's LEF views
-``bus_tracks``   Every bus pin of every placed slice has its centre on a Metal2 track of the DEF, at the template's x in the slice's own frame, and no slice is mirrored in x
+``bus_tracks``   Every bus pin of every placed slice has its centre on a Metal2 track of the DEF, at the template's x in the slice's own frame, and no slice is flipped left to right (FN or S), which would move its buses off the column's straps
 ``bus_special``  Every bus net is special and routed, has its block pin, and connects every slice that has the pin
 ``bus_vias``     Every placed slice has a Via2 and Via3 stack on each of its buses under a strap of the same net, and every strap reaches its trunk through a Via4
 ``supply_vias``  Every supply via below Metal4 is a Via3 that lies inside a tap spine of its own net
