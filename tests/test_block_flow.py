@@ -104,10 +104,14 @@ def test_timing_reports_hit_path(block_copy):
     assert result.returncode == 0
     for corner in ["tt", "ss"]:
         points = path_points(block_copy / f"path_{corner}.txt")
-        assert points[0][0].startswith("HIT") and points[0][1] == "rise"
-        assert points[-1][:2] == ["ANY_N", "fall"]
-        assert [pin.split("/")[1] for pin, _, _ in points[1:-1]] == ["A" + pin[-1] for pin, _, _ in points[1:2]] + [
-            "Y", points[3][0].split("/")[1], "Y"]
+        assert points[0][0].startswith("HIT") and points[-1][0] == "ANY_N"
+        assert [edge for _, edge, _ in points] == ["rise", "rise", "rise", "rise", "fall", "fall"]
+
+        # through one domino OR's input and output, then the NOR's
+        instances, pins = zip(*(point[0].split("/") for point in points[1:-1]))
+        assert instances[0] == instances[1] and instances[0].startswith("u_or")
+        assert instances[2:] == ("u_nor", "u_nor")
+        assert pins[0].startswith("A") and pins[2].startswith("A") and pins[1] == pins[3] == "Y"
         assert (block_copy / f"timing_{corner}.rpt").stat().st_size > 0
     assert arrival(block_copy / "path_ss.txt") > arrival(block_copy / "path_tt.txt") > 0
 
