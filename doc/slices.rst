@@ -131,3 +131,25 @@ ff        fast NMOS, fast PMOS      89.5
 ========  ========================  ===========
 
 With the pull-up widened to 1.5 um, which the fault ``pullup_widened`` does in a copy of the project, RATIO sits at 532 mV at tt and 537 mV at ss, above the threshold, and signoff's faults check finds that ``ratio_low`` fails.
+
+opwor_hit_latch_1
+-----------------
+
+Q is set while HIT is high and cleared while HCLR_N is low, and the clear wins while both are asserted. An OAI21 gives QB = not ((HIT or QI) and HCLR_N), a small inverter feeds QB back as QI, and an output inverter drives Q from QB. Once HIT has set the latch, QI holds it set after HIT falls, until you pull HCLR_N low.
+
+=======  ===========  ==========================================
+Device   Size (um)    Role
+=======  ===========  ==========================================
+XP0      0.84 / 0.13  Pull-up of QB from HIT, in series with XP1
+XP1      0.84 / 0.13  Pull-up of QB from QI, in series with XP0
+XP2      0.64 / 0.13  Pulls QB high while HCLR_N is low
+XN0      0.74 / 0.13  Pulls QB low while HIT is high
+XN1      0.42 / 0.13  Holds QB low while QI is high
+XN2      0.74 / 0.13  Foot of XN0 and XN1, off while HCLR_N is low
+XP3      0.64 / 0.13  Feedback inverter, pull-up
+XN3      0.42 / 0.13  Feedback inverter, pull-down
+XP4      1.12 / 0.13  Output inverter, pull-up
+XN4      0.74 / 0.13  Output inverter, pull-down
+=======  ===========  ==========================================
+
+Each gate net has its own poly column, which joins an NMOS and a PMOS strip, and the five columns sit at a 1.02 um pitch from x = 8.145 um to 12.225 um. The HIT pin is a Metal1 pad over the HIT column, from 8.815 um to 9.515 um in x and from 4.05 um to 4.35 um in y, so it covers the router track at 9.12 um. The Q pin is a Metal1 bar from 12.33 um to 12.63 um in x and from 0.87 um to 6.81 um in y, over the router track at 12.48 um. HCLR_N reaches both clear gates from its bus through one Via1 at x = 2.40 um, y = 2.00 um, and a Metal1 wire under the bus field. The slice draws no other Metal2 and no internal label.
