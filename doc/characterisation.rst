@@ -36,13 +36,15 @@ Each cell has a ``cells/NAME/char.toml`` beside its schematic. The ports come fr
 ========================  ==================================================================================
 Key                       Meaning
 ========================  ==================================================================================
-``kind``                  ``combinational``, ``precharged``, ``ratioed`` or ``passive`` (no logic: only input capacitance)
+``kind``                  ``combinational``, ``precharged``, ``ratioed``, ``sequential`` or ``passive`` (no logic: only input capacitance)
 ``outputs``               A table of output = Liberty function, for example ``Y = "(A0|A1)&PCLK"``
 ``clock``                 The precharge clock of a precharged cell, low while it precharges
 ``probe``                 The labelled inner node that the clock checks of a precharged cell watch (X)
 ``slews_ns``              The input slews of the delay and energy tables, rising
 ``loads_pf``              The loads of the delay and energy tables, rising, sized for the drive
 ``constraint_slews_ns``   The data and clock slews of the constraint tables
+``state``                 A sequential cell's storage as Liberty states it: ``clocked_on`` and ``next_state`` for a flip-flop, ``preset`` for a latch, and ``clear`` for both. Functions read the state as ``IQ``
+``state.nodes``           The storage nodes of a sequential cell, each with its level as a function of the inputs and ``IQ``, from which each leakage operating point starts
 ========================  ==================================================================================
 
 Every input port that no function reads is a pass-through bus. It is characterised for capacitance and energy and has no arc.
@@ -78,6 +80,31 @@ What is measured
    * - Clock checks of a precharged cell
      - The setup of a falling input and the minimum clock low width, as defined in the section Domino OR timing checks of the design review page. Each point is a bisection that first checks both ends of its bracket and then halves it 6 times, and it reports the passing end.
 
+Sequential cells
+----------------
+
+Every run of a flip-flop or a latch starts with its clear asserted, so the stored state is known, and then loads the state that the run needs. A flip-flop is loaded by one clock pulse with a data state that stores a 1, and a latch by a pulse of its preset. The side state is applied 1.7 ns into the run, and the measured edge comes 0.8 ns later. Both move later by 30 ps for each femtofarad of load, so that a heavily loaded output has settled before its edge.
+
+The side states of an arc are found from the ``[state]`` table and the output functions. They are every stable input state and stored state, reachable from the clear in this way, in which the related pin's edge moves the output. A clock edge gives a ``rising_edge`` arc, a clear gives a ``clear`` arc, a preset gives a ``preset`` arc, and an edge that leaves the state alone gives a ``combinational`` arc (T to TO of the counter bit). The end of a latch's clear with its preset still asserted sets the latch again. That is a violation of the latch's check against its clear, so it gets no arc. Where an output edge has more than two side states, each is simulated once at the middle of the table and the two slowest are kept, as for the other cells.
+
+Each constraint is a bisection of at most 6 steps in a bracket seeded by the clock-to-output delay (``rising_edge`` for a flip-flop, ``preset`` for a latch), and each bracket's ends are checked first. What counts as a pass is given in the section Timing checks of the sequential slices of the slices guide. The searches of all checks run side by side, one batch of decks for each bisection step, so every worker stays busy.
+
+==============================  ====================================  ==================================================
+Check                           Liberty                               How it is found
+==============================  ====================================  ==================================================
+Setup and hold of a data pin    ``setup_rising``, ``hold_rising``     Every side state in which the pin's edge changes what the next clock edge stores is searched at the centre of the 3 by 3 table, and the largest value's side state fills the table
+Recovery and removal            ``recovery_rising``,                  The clear ends before or after the clock edge, with a 1 waiting at the data inputs
+                                ``removal_rising``
+Clock high and low widths       ``min_pulse_width``                   A high pulse stores a 1. A low pulse follows a change of the data while the clock is high
+Clear and preset widths         ``min_pulse_width``                   The pulse clears a stored 1, or sets a stored 0
+Latch preset against its clear  ``non_seq_setup_rising``,             The preset falls before the clear ends, or rises after it
+                                ``non_seq_hold_rising``
+==============================  ====================================  ==================================================
+
+The latch's two checks against its clear use the non-sequential timing types, because the clear is no clock. OpenSTA reads them as checks between two data pins. It reports them only where both pins have arrival times, as in the column block, whose SDC times HCLR_N.
+
+Leakage of a sequential cell is an operating point in every input state and in each stored state that the inputs allow. The storage nodes start from the levels that ``state.nodes`` gives, and the run fails if an output settles away from the level of its state, because a bistable loop can otherwise settle in the other state.
+
 The setup of a falling input is measured with all data inputs falling together at every point of a 3 by 3 table, and with each input falling alone at the middle point. Both are negative at both corners, so the inputs may fall after the clock rises. Liberty and Verilog carry the setup clamped to 0, because a negative setup in ``$setup`` counts as 0 unless a simulator's negative timing checks are on. The measured values are kept in the result files for the datasheet.
 
 The minimum clock high width and the setup of a rising input depend on the minimum HIT width of ``opwor_hit_latch_1``, which is not drawn yet. They are not measured, and ``signoff/pending`` lists them.
@@ -86,6 +113,8 @@ Verilog
 -------
 
 ``python -m opwor.views.verilog`` reads the typical and the slow library, refuses them if they disagree on cells, pins or arcs, and writes each delay of the typical library at an input slew of 0.1 ns and a load of 0.02 pF, the sizing point of the wide gates, interpolated in the table. An arc with one edge gets one delay. Each constraint gets the largest entry of its table.
+
+A setup and a hold on the same edges become one ``$setuphold``, and a recovery and a removal one ``$recrem``. Both tasks take negative limits, so their values are written as Liberty gives them. A check without its partner (the domino OR's setup of a falling input, the hit latch's checks against HCLR_N) becomes ``$setup`` or ``$hold``, whose limit must not be negative, so a negative value is written as 0 with a comment that gives Liberty's value. Each minimum pulse width becomes ``$width``.
 
 Results
 -------

@@ -8,8 +8,8 @@ module opwor_hit_latch_1 (HIT, Q, PCLK, CK, RD, HCLR_N, RST_N, EN_N);
 	input PCLK, CK, RD, HCLR_N, RST_N, EN_N;
 	reg Q;
 
-	// set by HIT, cleared while HCLR_N is low, clear wins
-	always @*
+	// set by HIT, cleared while HCLR_N is low; the clear wins
+	always @(HIT or HCLR_N)
 		if (!HCLR_N)
 			Q = 1'b0;
 		else if (HIT)

@@ -100,6 +100,18 @@ class Leakage:
             if not all(math.isfinite(value) for value in values.values()):
                 raise MeasureError(f"{self.name}: state {index} printed a current that is not finite")
 
+            # a stored state must hold where its guess put it
+            if state.get("check"):
+                levels = dict(re.findall(r"^\s*v\((\w+)\)\s*=\s*(\S+)\s*$", text, re.MULTILINE))
+                for pin, guess in state["guesses"].items():
+                    try:
+                        level = float(levels[pin.lower()])
+                    except (KeyError, ValueError):
+                        raise MeasureError(f"{self.name}: state {index} printed no level of {pin}") from None
+                    if abs(level - guess) > 0.1 * self.vdd:
+                        raise MeasureError(f"{self.name}: state {index} settled with {pin} at {level:.4g} V, "
+                                           f"not at {guess:.4g} V")
+
             # a source delivers -V * I, with I into its plus node
             power = -self.vdd * values["vvdd"]
             for pin in self.inputs:
@@ -148,11 +160,11 @@ def make_run(context, key, shapes, load, stop, step, edges):
     return Run(key=key, sources=sources, loads=loads, stop=stop, step=step, edges=edges)
 
 
-def jobs_for(context, name, runs, vectors):
-    """Split runs into decks of at most RUNS_PER_JOB."""
+def jobs_for(context, name, runs, vectors, size=RUNS_PER_JOB):
+    """Split runs into decks of at most size runs."""
     cell, jobs = context.cell, []
-    for first in range(0, len(runs), RUNS_PER_JOB):
-        part = runs[first:first + RUNS_PER_JOB]
+    for first in range(0, len(runs), size):
+        part = runs[first:first + size]
         for index, run in enumerate(part):
             run.file = f"run{index}.txt"
         text = deck.render(
@@ -429,7 +441,7 @@ class LeakagePlan:
             text = deck.render(
                 "leakage.sp.j2", cell=cell.name, corner=context.corner, models=context.models,
                 netlist=context.netlist, ports=cell.ports, inputs=cell.inputs, outputs=list(cell.outputs),
-                states=part,
+                states=part, nodes=getattr(self, "nodes", []),
             )
             jobs.append(Leakage(name=f"{cell.name}/{context.corner.name}/leakage/{first}", deck=text, states=part,
                                 inputs=cell.inputs, vdd=context.vdd))
@@ -463,6 +475,12 @@ def characterise(context):
         "loads": cell.loads,
     }
     start = context.pool.count
+    if cell.kind == "sequential":
+        from opwor.char.sequential import characterise_sequential
+        characterise_sequential(context, result)
+        result["transients"] = context.pool.count - start
+        result["notes"] = context.log
+        return result
 
     # first pass: pins, leakage and the side-state screens
     pins = [PinPlan(context, pin) for pin in cell.inputs]

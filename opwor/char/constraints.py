@@ -2,7 +2,7 @@
 
 from opwor.char import units
 from opwor.char.characterise import (
-    NS, PF, PRECHARGE, NOMINAL_SLEW, jobs_for, make_run, ramp, run_all, time_step,
+    NS, PF, PRECHARGE, NOMINAL_SLEW, RUNS_PER_JOB, jobs_for, make_run, ramp, run_all, time_step,
 )
 from opwor.char.measure import MeasureError
 from opwor.char.waveform import WaveformError, crossing
@@ -158,6 +158,12 @@ def judge_recharged(wave, cell, vdd, rise_start, stop):
     return True
 
 
+def per_job(context, runs):
+    """Runs for each deck, so that a batch of bisection steps keeps every worker busy."""
+    workers = getattr(context.pool, "workers", 1)
+    return max(1, min(RUNS_PER_JOB, -(-len(runs) // workers)))
+
+
 class Searches:
     """Bisections run side by side, one batch of decks per step."""
 
@@ -175,7 +181,8 @@ class Searches:
                 run = build(value, f"{bisection.key} at {value:.6e}")
                 run.bisection, run.value = bisection, value
                 self.runs.append(run)
-        return jobs_for(self.context, self.name, self.runs, self.vectors) if self.runs else []
+        return jobs_for(self.context, self.name, self.runs, self.vectors, per_job(self.context, self.runs)) \
+            if self.runs else []
 
     def run(self):
         while any(not bisection.done for bisection, _ in self.items):

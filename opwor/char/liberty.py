@@ -9,6 +9,10 @@ from opwor.char import corners as corner_table
 from opwor.char import deck, units
 
 
+CHECKS = ("setup_rising", "hold_rising", "recovery_rising", "removal_rising", "non_seq_setup_rising",
+          "non_seq_hold_rising", "min_pulse_width")
+
+
 class LibertyError(Exception):
     pass
 
@@ -71,6 +75,18 @@ def check(cell, corner, path):
         units.check_table([checks["low_width"]["values"]], "time", f"{cell['cell']} low width", (1, size))
         if any(value <= 0 for value in checks["low_width"]["values"]):
             raise LibertyError(f"{cell['cell']}: a minimum pulse width is not positive")
+    for entry in cell.get("checks", []):
+        what = f"{cell['cell']} {entry['type']} of {entry['pin']}"
+        size = len(cell["constraint_slews"])
+        shape = (1, size) if entry["type"] == "min_pulse_width" else (size, size)
+        edges = [edge for edge in ("rise", "fall") if edge in entry]
+        if not edges or entry["type"] not in CHECKS:
+            raise LibertyError(f"{what}: no table, or a timing type that the writer does not know")
+        for edge in edges:
+            table = [entry[edge]] if entry["type"] == "min_pulse_width" else entry[edge]
+            units.check_table(table, "time", f"{what} {edge}", shape, clamped=True)
+            if entry["type"] == "min_pulse_width" and any(value <= 0 for value in entry[edge]):
+                raise LibertyError(f"{what}: a minimum pulse width is not positive")
     for state in cell["leakage"]:
         units.check(state["value"], "leakage", f"{cell['cell']} leakage {state['when']}")
 
@@ -80,6 +96,7 @@ def render(corner, cells):
     loads = next((cell["loads"] for cell in cells if cell["loads"]), [0.001, 0.01])
     for cell in cells:
         cell.setdefault("constraints", None)
+        cell.setdefault("checks", [])
         cell["inputs"] = [port for port in cell["ports"] if port in cell["pins"]]
         values = [state["value"] for state in cell["leakage"]]
         cell["leakage_mean"] = sum(values) / len(values) if values else 0.0
@@ -91,7 +108,8 @@ def render(corner, cells):
         library=corner.library, corner=corner.name, vdd=corner.vdd, temp=corner.temp, slews=slews, loads=loads,
         max_transition=max([cell["slews"][-1] for cell in cells if cell["slews"]] or [1.0]), cells=cells,
         table=table, rows=rows,
-        constraint_slews=next((cell["constraints"]["slews"] for cell in cells if cell.get("constraints")), None),
+        constraint_slews=next((cell["constraints"]["slews"] if cell.get("constraints") else cell["constraint_slews"]
+                               for cell in cells if cell.get("constraints") or cell.get("checks")), None),
         energy_slews=next((pin["energy_slews"] for cell in cells for pin in cell["pins"].values()
                            if pin.get("energy_slews")), None),
     )

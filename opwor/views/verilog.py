@@ -21,7 +21,10 @@ SLEW = 0.1
 LOAD = 0.02
 
 PATHS = {"combinational": "", "clear": "", "preset": "", "rising_edge": "posedge ", "falling_edge": "negedge "}
-CHECKS = ("setup", "hold", "recovery", "removal")
+CHECKS = ("setup", "hold", "recovery", "removal", "non_seq_setup", "non_seq_hold")
+
+# Checks that pair into one Verilog task, which takes negative limits; the others must be 0 or more.
+PAIRS = {"setup": ("hold", "$setuphold"), "recovery": ("removal", "$recrem")}
 CLOCK_EDGES = {"rising": "posedge", "falling": "negedge"}
 PIN_EDGES = {"rise_constraint": "posedge", "fall_constraint": "negedge"}
 TIME_UNITS = {"ps": 0.001, "ns": 1.0, "us": 1000.0}
@@ -250,24 +253,19 @@ def specify(cell, library):
                 raise VerilogError(f"{where} has neither cell_rise nor cell_fall")
             continue
 
-        check, _, clock = arc.kind.partition("_")
+        check, _, clock = arc.kind.rpartition("_")
         if arc.kind != "min_pulse_width" and (check not in CHECKS or clock not in CLOCK_EDGES):
             raise VerilogError(f"{where}: timing_type {arc.kind} is not supported")
         constraints = {name: library.table(arc.tables[name]).largest() * time
                        for name in PIN_EDGES if name in arc.tables}
         if not constraints:
             raise VerilogError(f"{where} has neither rise_constraint nor fall_constraint")
-        reference = f"{CLOCK_EDGES.get(clock)} {arc.related}"
-        if arc.kind == "min_pulse_width":
-            found = {f"$width({PIN_EDGES[name]} {arc.pin}, {{}});": value for name, value in constraints.items()}
-        elif check == "hold":
-            found = {f"$hold({reference}, {PIN_EDGES[name]} {arc.pin}, {{}});": value
-                     for name, value in constraints.items()}
-        else:
-            found = {f"${check}({PIN_EDGES[name]} {arc.pin}, {reference}, {{}});": value
-                     for name, value in constraints.items()}
-        for line, value in found.items():
-            checks[line] = max(checks.get(line, value), value)
+        for name, value in constraints.items():
+            if arc.kind == "min_pulse_width":
+                key = ("width", f"{PIN_EDGES[name]} {arc.pin}", None)
+            else:
+                key = (check, f"{PIN_EDGES[name]} {arc.pin}", f"{CLOCK_EDGES[clock]} {arc.related}")
+            checks[key] = max(checks.get(key, value), value)
 
     # format lines
     lines = []
@@ -276,10 +274,36 @@ def specify(cell, library):
             lines.append(f"{path} = ({number(edges['rise'])}, {number(edges['fall'])});")
         else:
             lines.append(f"{path} = {number(next(iter(edges.values())))};")
-    for line, value in checks.items():
+    lines += check_lines(checks)
+    return lines
+
+
+def check_lines(checks):
+    """Verilog timing checks from (check, data event, reference event) -> largest value in ns."""
+    lines, done = [], set()
+    for (check, data, reference), value in checks.items():
+        if (check, data, reference) in done:
+            continue
+        done.add((check, data, reference))
+        if check == "width":
+            lines.append(f"$width({data}, {number(max(value, 0.0))});")
+            continue
+
+        # setup with hold, and recovery with removal, on the same edges
+        if check in PAIRS and (PAIRS[check][0], data, reference) in checks:
+            other = checks[(PAIRS[check][0], data, reference)]
+            done.add((PAIRS[check][0], data, reference))
+            lines.append(f"{PAIRS[check][1]}({reference}, {data}, {number(value)}, {number(other)});")
+            continue
+        if any(check == pair[0] and (first, data, reference) in checks for first, pair in PAIRS.items()):
+            continue
         if value < 0:
             lines.append(f"// Liberty gives {number(value)} ns, clamped to 0")
-        lines.append(line.format(number(max(value, 0.0))))
+        task = check.removeprefix("non_seq_")
+        if task in ("setup", "recovery"):
+            lines.append(f"${task}({data}, {reference}, {number(max(value, 0.0))});")
+        else:
+            lines.append(f"${task}({reference}, {data}, {number(max(value, 0.0))});")
     return lines
 
 

@@ -1,0 +1,303 @@
+"""Hit latch and counter bit characterisation."""
+
+import json
+import re
+
+import numpy as np
+import pytest
+
+from opwor.char import cell as cell_description
+from opwor.char import liberty
+from opwor.char.characterise import Leakage
+from opwor.char.constraints import BISECTION_STEPS, BracketError, Bisection
+from opwor.char.measure import MeasureError
+from opwor.char.sequential import (
+    PUSHOUT, Machine, SequentialArcPlan, events, judge_capture, judge_still, worst,
+)
+from opwor.char.units import UnitError
+from opwor.char.waveform import Waveform, WaveformError, read
+from tests.extracted_run import ROOT, built, run_case, typical, write_case
+
+COUNTER = "opwor_count_bit_1"
+LATCH = "opwor_hit_latch_1"
+CASES = ROOT / "tests" / "cases" / "char_sequential"
+NS = 1e-9
+
+# grid point of the second simulation: 0.15 ns slews and 0.02 pF
+SLEW = 0.15
+LOAD = 0.02
+MIDDLE = 2
+CENTRE = 1
+
+# the sweep of the second simulation: 16 leads 8 ps apart about the characterised setup
+SWEEP_STEP = 8e-12
+SWEEP_COUNT = 16
+
+
+# state machines
+
+def test_counter_machine():
+    cell = cell_description.load(COUNTER)
+    machine = Machine(cell)
+    quiet = machine.quiet()
+    print(f"{COUNTER}: used {cell.used}, quiet state {quiet}")
+
+    # count, shift and clear
+    base = {"T": 1, "SI": 0, "CK": 0, "RD": 0, "RST_N": 1}
+    assert machine.step(base, {**base, "CK": 1}, 0) == 1
+    assert machine.step(base, {**base, "CK": 1}, 1) == 0
+    shift = {**base, "RD": 1, "SI": 1, "T": 0}
+    assert machine.step(shift, {**shift, "CK": 1}, 0) == 1
+    assert machine.step({**base, "CK": 1}, base, 1) == 1, "a falling clock must not change the state"
+    assert machine.step(base, {**base, "RST_N": 0}, 1) == 0
+    assert machine.step({**base, "RST_N": 0}, {**base, "RST_N": 0, "CK": 1}, 0) == 0, "the clear must win"
+
+    # count the events of each arc
+    counts = {}
+    for output in cell.outputs:
+        for related in cell.used:
+            for event in events(cell, machine, related, output):
+                key = (related, output, event.kind, "rise" if event.end else "fall")
+                counts[key] = counts.get(key, 0) + 1
+    print(f"{COUNTER} events: {counts}")
+    assert counts[("CK", "Q", "rising_edge", "rise")] == 4
+    assert counts[("CK", "Q", "rising_edge", "fall")] == 4
+    assert counts[("CK", "TO", "rising_edge", "rise")] == 3
+    assert counts[("RST_N", "Q", "clear", "fall")] == 16
+    assert counts[("T", "TO", "combinational", "rise")] == 8
+    assert not any(key[0] in ("SI", "RD") for key in counts), "SI and RD reach no output without the clock"
+
+
+def test_latch_machine():
+    cell = cell_description.load(LATCH)
+    machine = Machine(cell)
+    assert cell.used == ["HIT", "HCLR_N"]
+    assert machine.hold({"HIT": 1, "HCLR_N": 1}, 0) == 1
+    assert machine.hold({"HIT": 1, "HCLR_N": 0}, 1) == 0, "the clear must win over HIT"
+    assert machine.hold({"HIT": 0, "HCLR_N": 1}, 1) == 1
+    kinds = sorted({(event.related, event.kind) for event in events(cell, machine, "HCLR_N", "Q")})
+    print(f"{LATCH}: HCLR_N events {kinds}")
+    assert kinds == [("HCLR_N", "clear"), ("HCLR_N", "preset")]
+
+
+# search and picks
+
+def test_bisection_ends_just_past_step_count():
+    low, high = -0.2 * NS, 0.6 * NS
+    step = (high - low) / 2 ** BISECTION_STEPS
+
+    # a threshold just above the last step's lower end needs a seventh halving, which is not run
+    threshold = high - step + step / 10
+    bisection = Bisection("just past", low, high)
+    runs = 0
+    while not bisection.done:
+        values = bisection.values()
+        runs += len(values)
+        bisection.record([(value, value >= threshold) for value in values])
+    print(f"threshold {threshold / NS:.5f} ns: {runs} runs, result {bisection.result / NS:.5f} ns, "
+          f"last step {step / NS * 1000:.2f} ps")
+    assert runs == 2 + BISECTION_STEPS
+    assert bisection.values() == []
+    assert bisection.result == pytest.approx(high)
+    assert bisection.result - threshold < step
+
+
+def test_bisection_top_just_failing():
+    bisection = Bisection("top", 0.0, 1.0)
+    with pytest.raises(BracketError, match="top of its bracket"):
+        bisection.record([(1.0, 1.0 >= 1.0 + 1e-9), (0.0, False)])
+    print("a threshold just past the top fails the bracket")
+
+
+@pytest.mark.parametrize("values", [{"a": 0.1, "b": 0.2}, {"b": 0.2, "a": 0.1}])
+def test_worst_in_both_orders(values):
+    print(f"{values}: worst {worst(values)}")
+    assert worst(values) == "b"
+
+
+def test_worst_tie_and_empty():
+    assert worst({"x": 0.3, "y": 0.3}) == "x"
+    with pytest.raises(MeasureError):
+        worst({})
+
+
+def fake_arc_plan(order):
+    """An arc plan whose measured values come from two events with unequal delays, in the given order."""
+    cell = cell_description.load(COUNTER)
+    plan = SequentialArcPlan.__new__(SequentialArcPlan)
+    plan.context = type("Context", (), {"cell": cell, "log": []})()
+    plan.related, plan.output, plan.kind, plan.sense = "CK", "Q", "rising_edge", "non_unate"
+    machine = Machine(cell)
+    plan.events = [event for event in events(cell, machine, "CK", "Q") if event.end][:2]
+    delays = {0: 0.20 * NS, 1: 0.30 * NS}
+
+    def measured():
+        for index in order:
+            for row in range(len(cell.slews)):
+                for column in range(len(cell.loads)):
+                    yield index, row, column, "rise", {"delay": delays[index] + row * 1e-12,
+                                                       "transition": 0.1 * NS, "energy": 1e-15}
+    plan.measured = measured
+    return plan
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_arc_table_takes_slowest_side(order):
+    arc = fake_arc_plan(order).arc()
+    print(f"order {order}: delay {arc['rise']['delay'][0][0]:.4f} ns, sides {arc['rise']['sides']}")
+    assert arc["rise"]["delay"][0][0] == pytest.approx(0.30)
+    assert len(arc["rise"]["sides"]) == 1
+
+
+# judges and figures
+
+def wave(names, times, columns):
+    return Waveform(times, dict(zip(names, columns)), "test")
+
+
+def test_judge_capture_delay_limit():
+    vdd = typical().vdd
+    times = np.linspace(0, 2e-9, 201)
+    rising = np.clip((times - 0.5e-9) / 0.1e-9, 0, 1) * vdd
+    found = wave(["v(q)"], times, [rising])
+    reference, limit = 0.4e-9, 0.2e-9
+
+    # the crossing is 0.15 ns after the reference: within 0.2 ns, past 0.14 ns
+    assert judge_capture(found, "Q", vdd, reference, 1, 2e-9, limit)
+    assert not judge_capture(found, "Q", vdd, reference, 1, 2e-9, 0.14e-9)
+    assert not judge_capture(found, "Q", vdd, reference, 0, 2e-9, limit), "a rise must not pass for a fall"
+    print(f"pushout limit {PUSHOUT:.0%}: judged a 0.15 ns crossing against 0.2 ns and 0.14 ns")
+
+
+def test_judge_still_glitch():
+    vdd = typical().vdd
+    times = np.linspace(0, 2e-9, 201)
+    glitch = np.where(np.abs(times - 1e-9) < 0.05e-9, 0.15 * vdd, 0.0)
+    found = wave(["v(q)"], times, [glitch])
+    assert not judge_still(found, "Q", vdd, 0, 0.5e-9, 1.5e-9)
+    assert judge_still(found, "Q", vdd, 0, 1.2e-9, 1.5e-9)
+
+
+def test_missing_output_fails():
+    times = np.linspace(0, 1e-9, 11)
+    found = wave(["v(ck)"], times, [times * 0])
+    with pytest.raises(WaveformError, match="no vector"):
+        judge_capture(found, "Q", 1.2, 0.1e-9, 1, 1e-9, 0.2e-9)
+    with pytest.raises(WaveformError, match="no vector"):
+        judge_still(found, "Q", 1.2, 0, 0.1e-9, 1e-9)
+    print("a waveform without the output fails instead of judging")
+
+
+def test_garbled_waveform_fails(tmp_path):
+    path = write_case(CASES, "garbled.txt", ["time v(ck) v(q)", "0 0 0", "1e-10 0.6 nan", "2e-10 1.2 x"])
+    with pytest.raises(WaveformError):
+        read(path, ["v(ck)", "v(q)"], 2e-10)
+    with pytest.raises(WaveformError, match="missing"):
+        read(tmp_path / "absent.txt", ["v(ck)", "v(q)"], 2e-10)
+
+
+def leakage_job():
+    state = {"index": 0, "levels": {"HIT": 0.0}, "guesses": {"Q": 1.2}, "when": "!HIT&Q", "check": True}
+    return Leakage(name="latch/tt/leakage/0", deck="", states=[state], inputs=["HIT"], vdd=1.2)
+
+
+def test_leakage_state_in_wrong_state_fails():
+    output = "state 0\ni(vvdd) = -1.0e-10\ni(v_hit) = 0.0\nv(q) = 3.0e-5\nend 0\n"
+    with pytest.raises(MeasureError, match="settled with Q"):
+        leakage_job().collect(None, output)
+    good = output.replace("v(q) = 3.0e-5", "v(q) = 1.2")
+    print(f"a state that holds its guess gives {leakage_job().collect(None, good)[0]:.3g} W")
+
+
+def test_leakage_state_without_level_fails():
+    output = "state 0\ni(vvdd) = -1.0e-10\ni(v_hit) = 0.0\nend 0\n"
+    with pytest.raises(MeasureError, match="no level of Q"):
+        leakage_job().collect(None, output)
+
+
+def results(name):
+    path = built(ROOT / "build" / "char" / "tt" / f"{name}.json", "char")
+    return json.loads(path.read_text())
+
+
+def test_liberty_refuses_bad_check():
+    corner = typical()
+    data = results(LATCH)
+    data["checks"][0]["type"] = "setup_falling_twice"
+    with pytest.raises(liberty.LibertyError, match="timing type"):
+        liberty.check(data, corner, "test")
+    data = results(LATCH)
+    width = next(entry for entry in data["checks"] if entry["type"] == "min_pulse_width")
+    edge = next(edge for edge in ("rise", "fall") if edge in width)
+    width[edge][0] = 0.0
+    with pytest.raises((liberty.LibertyError, UnitError)):
+        liberty.check(data, corner, "test")
+    print("an unknown check type and a zero pulse width are refused")
+
+
+# second simulation at tt
+
+def setup_entry(data, pin, edge):
+    entry = next(item for item in data["checks"] if item["pin"] == pin and item["type"] == "setup_rising")
+    return entry[edge]
+
+
+def sweep(folder, centre):
+    """Run SI's rise at leads around centre (s) in one ngspice run; return (lead, delay or None, end level)."""
+    leads = [centre + (index - SWEEP_COUNT / 2) * SWEEP_STEP for index in range(SWEEP_COUNT)] + [1e-9]
+    netlist = built(ROOT / "build" / "extracted" / f"{COUNTER}.spice", "extract")
+    params = {"data": f"{SLEW}n", "clock": f"{SLEW}n", "load": f"{LOAD}p", "centre": f"{centre:.6e}",
+              "count": SWEEP_COUNT, "spacing": f"{SWEEP_STEP:.6e}"}
+    output = run_case(folder, "sweep", CASES / "setup_sweep.sp", netlist, params)
+    assert "error" not in output.lower(), f"ngspice reported an error: {output[-400:]}"
+    points = re.findall(r"^point (\d+) (\S+)$", output, re.MULTILINE)
+    assert len(points) == len(leads), f"ngspice ran {len(points)} leads, not {len(leads)}"
+
+    # read each run's clock and Q
+    found, vdd = [], typical().vdd
+    for (index, printed_lead), lead in zip(points, leads):
+        assert abs(float(printed_lead) - lead) < 1e-13, f"run {index} led by {printed_lead}, not {lead:.4e}"
+        data = np.loadtxt(folder / f"sweep{index}.txt", skiprows=1)
+        times, clock, stored = data[:, 0], data[:, 1], data[:, 5]
+        middle = first_crossing(times, clock, vdd / 2, 0.0)
+        crossed = first_crossing(times, stored, vdd / 2, middle)
+        found.append((lead, None if crossed is None else crossed - middle, stored[-1]))
+    return found
+
+
+def first_crossing(times, values, level, start):
+    above = values >= level
+    for index in range(1, len(times)):
+        if times[index] >= start and above[index] and not above[index - 1]:
+            share = (level - values[index - 1]) / (values[index] - values[index - 1])
+            return times[index - 1] + share * (times[index] - times[index - 1])
+    return None
+
+
+def test_si_setup_and_clock_to_q_second_simulation(tmp_path):
+    data = results(COUNTER)
+    assert data["constraint_slews"][CENTRE] == SLEW and data["loads"][MIDDLE] == LOAD
+    setup = setup_entry(data, "SI", "rise")[CENTRE][CENTRE] * NS
+    arc = next(arc for arc in data["arcs"] if arc["related"] == "CK" and arc["pin"] == "Q")
+    table = arc["rise"]["delay"][data["slews"].index(SLEW)][MIDDLE] * NS
+    found = sweep(tmp_path, setup)
+    vdd = typical().vdd
+
+    # clock to Q with SI long settled, against the table
+    lead, reference, level = found[-1]
+    print(f"clock to Q with SI 1 ns ahead: {reference / NS:.4f} ns, table {table / NS:.4f} ns")
+    assert reference is not None and level > 0.9 * vdd
+    assert abs(reference - table) <= 0.03 * table
+
+    # least swept lead that stores the 1 within the pushout
+    passing = [lead for lead, delay, level in found[:-1]
+               if delay is not None and delay <= (1 + PUSHOUT) * reference and level > 0.9 * vdd]
+    for lead, delay, level in found[:-1]:
+        shown = "none" if delay is None else f"{delay / NS:.4f} ns"
+        print(f"  lead {lead / NS:+.4f} ns: clock to Q {shown}, Q ends at {level:.3f} V")
+    assert passing, "no lead in the sweep stored the 1"
+    least = min(passing)
+    assert all(lead >= least for lead in passing), "the sweep passes, fails and passes again"
+    print(f"setup of SI rising: characterised {setup / NS:.4f} ns, sweep {least / NS:.4f} ns")
+    assert least > found[0][0], "the sweep's first lead already passes, so it does not bracket the setup"
+    assert abs(setup - least) <= SWEEP_STEP + 0.02 * NS
