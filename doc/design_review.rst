@@ -470,3 +470,48 @@ The same review found the following sound, and they stand as written:
 * The two probe tables are consistent.
 * ``$width(negedge PCLK)`` and ``$width(posedge PCLK)`` are the right way round.
 * Every number of the slice template equals the plan's table.
+
+Review of the double-height counter bit
+---------------------------------------
+
+A first layout of ``opwor_count_bit_1`` on the single-height site drew the clock inverters and the whole latch, 28 devices in one gate row from x = 0.12 um to 8.58 um, and left about 4.5 um for the other 20 devices and four pins. Several nets then had to cross the inner device strips on Metal2, and Magic's ``lef write -hide`` turns all internal Metal2 into one OBS box, so the crossings also closed the pin tracks. As the plan allows, the counter bit moved to ``opwor_slice2``, and the routed block gained rows of that site. One reviewer, who saw only the plan and this change, worked cases through it. Its findings and what was done about each follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 10 27 30
+
+   * - \#
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - pdngen draws a followpin on both edges of every row. A row of ``opwor_slice2`` from row 0 up (R0, 15.12 um tall) gets a VDD followpin on its top edge, where row 1 (MX) has its VSS followpin, which shorts the supplies.
+     - Blocks the mission
+     - ``flow/block.tcl`` makes the double-height rows only after ``pdngen``, just before placement.
+     - The ``followpins`` check of ``python -m opwor.block.checks`` on the routed block, which finds every followpin on a row edge of its own supply, and the block's lvs in the ``routed`` check of ``signoff run``.
+   * - 2
+     - The floorplan of 3 rows of 7 sites, with taps on sites 0, 3 and 6, holds 12 logic sites, and the new netlist needs 18 single-height slices and 4 double-height ones (26 sites). A double-height row from row 2 of 3 would also stick out of the die.
+     - Blocks the routed block
+     - The block has 6 rows of 10 sites, with taps on sites 0, 3, 6 and 9 (36 logic sites). Double-height rows start only on even rows with a row above them, and the script fails for an odd number of rows.
+     - The block stage of ``make``, which fails when placement or routing fails.
+   * - 3
+     - If any internal Metal2 lies outside the span of the crossings, the single OBS box that ``lef write -hide`` writes grows over the pin tracks, and the router cannot drop a Via1 onto a pin.
+     - Breaks a check
+     - The counter bit's internal Metal2 sits on adjacent tracks, and its pins lie on tracks outside that span. The block routes the counter bit's pins.
+     - The block's routing (which fails on any violation) and the ``routed`` check. The LEF writer is not changed in this issue.
+   * - 4
+     - A double-height slice placed with its bottom on an MX row puts its VSS rail and substrate tie on a VDD rail. The slice deck, not yet written, would need to accept the double-height rails and refuse the wrong parity.
+     - Breaks a check
+     - Double-height rows exist only from R0 rows up. The ``followpins`` check also reads the rails of a double-height row from the template, so a double-height row over an MX row disagrees with the rows under it and fails.
+     - ``tests/test_block_checks.py``: a double-height row over rows 0 and 1 passes, and one from row 1 up fails ``followpins`` and ``taps``. The slice deck's rules for double-height slices wait for the slice deck (``plan:deck:slice``).
+   * - 5
+     - The bus nets are special nets, drawn as a grid of special wires. If the parasitic extraction leaves them out, OpenSTA sees no wire delay and no skew on CK among the counter bits, and the hold checks of Q into the next SI are optimistic. The new endpoints also need constraints.
+     - Costs margin
+     - ``blocks/column_block.sdc`` defines CK as a clock and times SI, RD, RST_N, HCLR_N and SO. The timing script still fails on any unconstrained endpoint.
+     - The block's timing step. The skew of the bus grid is not computed.
+   * - 6
+     - The plan's cell table still gives the counter bit as 7.56 um tall, and the template's estimate of 110 um2 to 140 um2 for the counter bit with driver is doubtful now that the plain bit needs more than one slice.
+     - Minor
+     - The template's comment on ``opwor_slice2`` gives the reason, and the slices guide describes the counter bit as double height. The counter bit with driver must be floorplanned against two slices (203 um2) before its issue.
+     - Not covered by a test.

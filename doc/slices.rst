@@ -153,3 +153,16 @@ XN4      0.74 / 0.13  Output inverter, pull-down
 =======  ===========  ==========================================
 
 Each gate net has its own poly column, which joins an NMOS and a PMOS strip, and the five columns sit at a 1.02 um pitch from x = 8.145 um to 12.225 um. The HIT pin is a Metal1 pad over the HIT column, from 8.815 um to 9.515 um in x and from 4.05 um to 4.35 um in y, so it covers the router track at 9.12 um. The Q pin is a Metal1 bar from 12.33 um to 12.63 um in x and from 0.87 um to 6.81 um in y, over the router track at 12.48 um. HCLR_N reaches both clear gates from its bus through one Via1 at x = 2.40 um, y = 2.00 um, and a Metal1 wire under the bus field. The slice draws no other Metal2 and no internal label.
+
+Timing checks of the sequential slices
+--------------------------------------
+
+The characteriser finds every constraint of ``opwor_hit_latch_1`` and ``opwor_count_bit_1`` by a bisection, and judges each trial in the same way:
+
+* A setup, hold or recovery passes when the stored output (Q) reaches its new value, ends within 10% of VDD of that rail, and its delay from the clock's 50% point grows by no more than 10% over the delay with the data long settled. The latch's check of a HIT that rises after HCLR_N has risen passes on the same terms, with the delay taken from HIT.
+* A removal passes when Q stays within 10% of VDD of its old rail from the clock edge to the end of the run. So does the latch's check of a HIT that falls before HCLR_N rises, from the rise of HCLR_N on.
+* A minimum pulse width passes when Q ends within 10% of VDD of the rail that the pulse sets it to.
+
+Each Liberty value is the passing end of the last bracket, so it lies at or above the true limit by at most one step of the bisection.
+
+The latch's check of HIT against the end of the clear is written to Liberty as ``non_seq_setup_rising`` (HIT falling) and ``non_seq_hold_rising`` (HIT rising), with HCLR_N as the related pin. A ``setup_rising`` check would make OpenSTA treat HCLR_N as a clock, and the column block's timing script would then find the check unconstrained. The non-sequential types are checks between two data pins, which OpenSTA times from the arrival times of both. In Verilog the first becomes ``$setup(negedge HIT, posedge HCLR_N, ...)`` and the second ``$hold(posedge HCLR_N, posedge HIT, ...)``.

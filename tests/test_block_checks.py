@@ -579,6 +579,26 @@ def test_rows_disagree():
     fails(result, "followpins", "y 21.840 um (top of row_1) carries a VSS followpin", "where the rows need VDD")
 
 
+def test_double_row_over_r0_row():
+    print("a double-height row from row_0 up finds VSS, VDD and VSS where the rows have them")
+    path = variant("double_row", ("ROW row_1 opwor_slice 4800 14280 FS DO 4 BY 1 STEP 13440 0 ;",
+                                  "ROW row_1 opwor_slice 4800 14280 FS DO 4 BY 1 STEP 13440 0 ;\n"
+                                  "ROW double_0 opwor_slice2 4800 6720 N DO 4 BY 1 STEP 13440 0 ;", 1))
+    result = run_checks(path)
+    passes(result)
+    assert "(and 1 double-height row over them)" in progress(result, "taps")
+
+
+def test_double_row_over_mx_row():
+    print("a double-height row from row_1 up puts VSS on row_1's bottom, where row_0 has VDD on its top")
+    path = variant("double_row_odd", ("ROW row_1 opwor_slice 4800 14280 FS DO 4 BY 1 STEP 13440 0 ;",
+                                      "ROW row_1 opwor_slice 4800 14280 FS DO 4 BY 1 STEP 13440 0 ;\n"
+                                      "ROW double_1 opwor_slice2 4800 14280 N DO 4 BY 1 STEP 13440 0 ;", 1))
+    result = run_checks(path)
+    fails(result, "followpins", "the rows disagree on the rail at y 14.280 um", only=False)
+    fails(result, "taps", "row double_1 runs outside the DIEAREA", only=False)
+
+
 # taps
 
 @pytest.mark.parametrize("slice_name, old, new, tap", [

@@ -672,7 +672,7 @@ def taps(block, fail):
     limit = block.dbu(block.template.tap_distance)
 
     # find the rows and their tap columns
-    rows, columns, sites, heights = [], {}, {}, {}
+    rows, columns, sites, heights, overlays = [], {}, {}, {}, 0
     for row in design.rows:
         site = block.library.sites.get(row.site)
         if row.orient not in shapes.ORIENTATIONS:
@@ -689,6 +689,11 @@ def taps(block, fail):
         span = (row.x, row.y, row.x + (row.count[0] - 1) * step + width, row.y + height)
         if not shapes.inside(span, die):
             fail(f"row {row.name} runs outside the DIEAREA")
+
+        # A row of a double-height site lies over two rows that carry their own taps.
+        if height != block.dbu(block.template.row):
+            overlays += 1
+            continue
 
         # put the taps on sites
         found = {}
@@ -749,7 +754,8 @@ def taps(block, fail):
                 worst = (distance, component.name, tap)
     if worst is None:
         raise CannotRun("the block holds no slice besides the taps")
-    return (f"{plural(len(rows), 'row')} with taps on sites {' '.join(map(str, sites[first.name]))}, "
+    double = f" (and {plural(overlays, 'double-height row')} over them)" if overlays else ""
+    return (f"{plural(len(rows), 'row')}{double} with taps on sites {' '.join(map(str, sites[first.name]))}, "
             f"{plural(count, 'slice')} within {block.um(limit)} um of a tap "
             f"(farthest {worst[1]}, {block.um(worst[0])} um from {worst[2]})")
 

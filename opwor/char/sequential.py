@@ -216,12 +216,14 @@ class SequentialArcPlan:
         senses = {"positive_unate" if event.rising == bool(event.end) else "negative_unate" for event in events}
         self.sense = senses.pop() if len(senses) == 1 else "non_unate"
         self.chosen = list(range(len(events)))
+        self.when = ""
         self.phase = "screen" if any(len(found) > SCREENED_KEPT for found in edges.values()) else "table"
         self.runs, self.meta, self.results = [], {}, {}
 
     @property
     def name(self):
-        return f"{self.related}-{self.output}-{self.kind}-{self.phase}"
+        when = f"-when-{self.when}" if self.when else ""
+        return f"{self.related}-{self.output}-{self.kind}{when}-{self.phase}"
 
     def build(self, index, slew, load, key):
         event = self.events[index]
@@ -274,6 +276,8 @@ class SequentialArcPlan:
             if best is None or values["delay"] > best[1]["delay"]:
                 table[(row, column)] = (index, values)
         arc = {"pin": self.output, "related": self.related, "sense": self.sense, "type": self.kind}
+        if self.when:
+            arc["when"] = self.when
         for edge, table in sorted(tables.items()):
             def grid(name, scale):
                 return [[table[(row, column)][1][name] / scale for column in range(len(cell.loads))]
@@ -300,9 +304,17 @@ def arc_plans(context, machine):
                 # the check of the preset pin against the clear, so it gets no arc.
                 if event.kind == "falling_edge" or (event.kind == "preset" and related in machine.clear.names):
                     continue
-                groups.setdefault(event.kind, []).append(event)
-            for kind, found in groups.items():
-                plans.append(SequentialArcPlan(context, machine, related, output, kind, found))
+                # A clear acts whether or not the preset is asserted, so each gets its own arc with a when.
+                when = ""
+                if event.kind == "clear" and machine.preset:
+                    text = machine.preset.text.strip()
+                    when = text if machine.preset(event.after) else f"!({text})" if len(machine.preset.names) > 1 \
+                        else f"!{text}"
+                groups.setdefault((event.kind, when), []).append(event)
+            for (kind, when), found in groups.items():
+                plan = SequentialArcPlan(context, machine, related, output, kind, found)
+                plan.when = when
+                plans.append(plan)
     return plans
 
 
@@ -492,7 +504,8 @@ class Checks:
     # flip-flop events
 
     def data_events(self, pin, rising):
-        """Clock low, the state settled, and pin moving so that the next clock edge changes the state."""
+        """Clock low, the state settled, and pin moving so that the next clock edge stores another value: one
+        that changes the state ("data"), or one that keeps it where the old data would have changed it ("stay")."""
         machine, found = self.machine, []
         others = [name for name in self.cell.used if name not in (pin, machine.clock)]
         for side in logic.states(others):
@@ -505,10 +518,11 @@ class Checks:
                     continue
                 old = machine.next_state({**before, STATE: state})
                 new = machine.next_state({**after, STATE: state})
-                if old == state and new != state:
-                    event = Event(pin, before, after, state, new, "data")
-                    event.state = state
-                    found.append(event)
+                if old == new:
+                    continue
+                event = Event(pin, before, after, state, new, "data" if old == state else "stay")
+                event.state = state
+                found.append(event)
         return found
 
     def loading_event(self):
@@ -572,12 +586,21 @@ class Checks:
                     groups[(pin, rising)] = found
         named = {f"{pin} {'rise' if rising else 'fall'} event {index}": event
                  for (pin, rising), found in groups.items() for index, event in enumerate(found)}
-        reference = yield from self.references([(name, event, event.after) for name, event in named.items()])
+        reference = yield from self.references([(name, event, event.after) for name, event in named.items()
+                                                 if event.kind == "data"])
+        if not reference:
+            raise MeasureError(f"{self.cell.name}: no data pin changes the stored state")
 
         def build(kind, name, row, column):
             event = named[name]
             data_slew, clock_slew = self.slews[row], self.slews[column]
-            limit = (1 + PUSHOUT) * reference[(name, column)]
+
+            # an event that keeps the state is judged on Q staying put, and its bracket uses the slowest store
+            if event.kind == "stay":
+                delay = max(value for (_, slew), value in reference.items() if slew == column)
+            else:
+                delay = reference[(name, column)]
+            limit = (1 + PUSHOUT) * delay
 
             def make(value, key):
                 if kind == "setup":
@@ -585,9 +608,12 @@ class Checks:
                 else:
                     inputs, data = event.after, (event.related, event.before[event.related], data_slew, value)
                 run, middle, stop = self.clock_run(event, inputs, clock_slew, key, data=data)
-                run.judge = lambda wave: judge_capture(wave, self.output, self.vdd, middle, event.end, stop, limit)
+                if event.kind == "stay":
+                    run.judge = lambda wave: judge_still(wave, self.output, self.vdd, event.end, middle, stop)
+                else:
+                    run.judge = lambda wave: judge_capture(wave, self.output, self.vdd, middle, event.end, stop,
+                                                           limit)
                 return run
-            delay = reference[(name, column)]
             if kind == "setup":
                 return -delay, 2 * delay + ramp(data_slew) / 2, make
             return -2 * delay - ramp(data_slew) / 2, delay + ramp(clock_slew) / 2, make
