@@ -131,3 +131,85 @@ ff        fast NMOS, fast PMOS      89.5
 ========  ========================  ===========
 
 With the pull-up widened to 1.5 um, which the fault ``pullup_widened`` does in a copy of the project, RATIO sits at 532 mV at tt and 537 mV at ss, above the threshold, and signoff's faults check finds that ``ratio_low`` fails.
+
+opwor_count_bit_1
+-----------------
+
+The counter bit is a master-slave flip-flop with its own next-state logic. On the rising edge of CK, Q takes SI while RD is high and Q xor T while RD is low. RST_N low clears Q at once, whatever the clock does. TO is T and Q, which you pass to the T input of the next bit to build a ripple-free synchronous counter.
+
+=======  ==========  =====================================================
+Port     Direction   Meaning
+=======  ==========  =====================================================
+T        input       Toggle enable, Q inverts on the clock edge when high
+SI       input       Shift input, taken while RD is high
+Q        output      State of the bit
+TO       output      T and Q, the toggle enable of the next bit
+=======  ==========  =====================================================
+
+CK, RD and RST_N come from their column buses. The cell passes PCLK, HCLR_N and EN_N through.
+
+Transistors
+~~~~~~~~~~~
+
+Every device has L = 0.13 um.
+
+===========  =============  =========================================================
+Device       Size (um)      Role
+===========  =============  =========================================================
+XP0, XN0     0.74, 0.50     Clock inverter, CK to CKN
+XP1, XN1     0.74, 0.50     Clock inverter, CKN to CKP
+XP2, XN2     0.64, 0.42     Inverter, T to TN
+XP3, XN3     0.64, 0.42     Inverter, RD to RDN
+XN4, XP4     0.42, 0.64     XOR gate passing QN to X while T is high
+XN5, XP5     0.42, 0.64     XOR gate passing Q to X while T is low
+XN6, XP6     0.42, 0.64     Mux gate passing SI to D while RD is high
+XN7, XP7     0.42, 0.64     Mux gate passing X to D while RD is low
+XP8, XP9     0.42 each      NAND DB of D and RST_N, pull-ups
+XN8, XN9     0.42 each      NAND DB, series pull-downs
+XN10, XP10   0.42 each      Master transmission gate, DB to M while CK is low
+XP11, XN11   0.84, 0.55     Master inverter, M to MB
+XP12-XP14    0.42 each      Master hold, M = not (MB and RST_N) while CK is high
+XN12-XN14    0.42 each      Master hold, series pull-down (CKP, MB, RST_N)
+XN15, XP15   0.55, 0.84     Slave transmission gate, MB to S while CK is high
+XP16, XP17   0.42 each      NAND SB of S and RST_N, pull-ups
+XN16, XN17   0.42 each      NAND SB, series pull-downs
+XP18, XP19   0.42 each      Slave hold, series pull-up (SB, CKP)
+XN18, XN19   0.42 each      Slave hold, series pull-down (CKN, SB)
+XP20, XN20   0.84, 0.55     Inverter, S to QN
+XP21, XN21   1.12, 0.74     Output inverter, QN to Q
+XP22, XP23   1.12 each      NOR TO of TN and QN, series pull-up
+XN22, XN23   0.50 each      NOR TO, parallel pull-downs
+===========  =============  =========================================================
+
+Floorplan
+~~~~~~~~~
+
+This is the plan drawn up before the layout. The cell fits the single-height site. A row of 24 complementary gate columns would need about 15 um, so the cell stacks two device strips in each band.
+
+The main strips hold the 36 devices that reach a rail. The NMOS strip stands on the bottom of the NMOS band (Activ from y = 0.48 um) and the PMOS strip hangs from the top of the PMOS band (Activ up to y = 7.08 um), so every source on VSS or VDD drops straight onto its rail. Their gates are vertical poly columns that run from one strip to the other.
+
+The inner strips hold the 12 transmission-gate devices, which reach no rail. The inner NMOS strip ends at y = 3.47 um, 0.31 um below the NWell, and the inner PMOS strip starts at y = 4.09 um. Each inner device sits on a column of the main strips that carries the same gate net, so it needs no poly of its own:
+
+* the slave gate on the master hold's clock column (CKP in the NMOS band, CKN in the PMOS band, cut apart between the inner strips),
+* the master gate on the slave hold's clock column (CKN below, CKP above),
+* the mux on the column of the RD inverter, with a short column of its own for RDN,
+* the XOR on the columns of the T inverter and of the NOR's TN input.
+
+The Metal1 channels run between the main and the inner strips of each band and, where no inner strip stands, across the whole middle of the cell. The columns, left to right, are:
+
+=====  ================  ==========================================  ===========================
+Group  x (um)            Main strips                                 Inner strips
+=====  ================  ==========================================  ===========================
+A      0.12 to 1.44      Clock inverters (CK, CKN)
+B      1.65 to 3.48      NAND DB and master inverter
+C      3.69 to 7.05      Master hold and NAND SB                     Slave gate
+D      7.26 to 9.09      Slave hold and QN inverter                  Master gate
+E      9.33 to 10.68     RD inverter and output inverter             Mux
+F      10.89 to 12.78    T inverter and NOR                          XOR
+=====  ================  ==========================================  ===========================
+
+The clock enters from its bus at x = 1.44 um onto the CK column of group A. CKN leaves the clock inverter on the poly of the CKN column, which reaches both channels, and CKP on a Metal1 strap at the left edge. Both run to the right in the lower and the upper channel to the clock columns of groups C and D. RST_N drops from its bus at x = 2.88 um onto a Metal1 track in the middle of the cell and reaches the RST_N columns of groups B and C. RD drops from its bus at x = 1.92 um onto another middle track and runs to the RD column of group E. D runs back from the mux to the D column of group B, and DB from group B to the master gate in group D.
+
+Every column of the bus field (x from 0.86 um to 7.30 um) is wired in Metal1 and GatPoly only. In the free half, the cell plans to use Metal2 only where a net must cross an inner strip: SI, whose two halves of the mux face opposite channels, on the track at x = 10.08 um, and TO, from the NOR's pull-down to its pull-up, on the track at x = 12.96 um. The other tracks from x = 7.68 um to 13.20 um are left to the router. The pins are Metal1 pads over router tracks near their nets: SI at x = 9.12 um, Q at x = 10.56 um, T at x = 11.52 um and TO at x = 12.48 um.
+
+The columns are estimated to end at x = 12.78 um, so the cell uses about 12.7 um of the 13.2 um inside the side keep-outs. For comparison, the kit builds the same function from sg13g2_sdfrbpq_1, an XOR and an AND in about 23 um of one 3.78 um row, and the slice holds 26.9 um of such rows.
