@@ -184,7 +184,7 @@ XN22, XN23   0.50 each      NOR TO, parallel pull-downs
 Floorplan
 ~~~~~~~~~
 
-This is the plan drawn up before the layout. The cell fits the single-height site. A row of 24 complementary gate columns would need about 15 um, so the cell stacks two device strips in each band.
+This is the plan drawn up before the layout. It aims at the single-height site. A row of 24 complementary gate columns would need about 15 um, so the cell stacks two device strips in each band.
 
 The main strips hold the 36 devices that reach a rail. The NMOS strip stands on the bottom of the NMOS band (Activ from y = 0.48 um) and the PMOS strip hangs from the top of the PMOS band (Activ up to y = 7.08 um), so every source on VSS or VDD drops straight onto its rail. Their gates are vertical poly columns that run from one strip to the other.
 
