@@ -10,22 +10,68 @@ L = 0.13
 HALF = L / 2
 CONTACTED = 2 * rules.CONT_TO_GATE + rules.CONT
 END = rules.CONT_TO_GATE + rules.CONT + rules.CONT_IN_ACTIV
-OPEN = rules.POLY_SPACE
 BREAK = 2 * END + rules.ACTIV_SPACE
 STEP = rules.POLY_TO_ACTIV
+PAD = rules.CONT / 2 + rules.CONT_IN_POLY
 
 MAIN_N = 0.48
 MAIN_P = 7.08
-INNER_N = 3.47
-INNER_P = 4.09
+
+# Metal2 crossings of the middle VDD rail, on two neighbouring columns
+QN_COLUMN = 9.60
+X_COLUMN = 10.11
+
+# lower right tracks
+RD_TRACK = 3.20
+D_TRACK = 3.54
+S_TRACK = 4.22
+RDN_LOW = 2.52
+RDN_HIGH = 3.88
+SI_PAD = 1.60
+
+# upper tracks, in the mirrored coordinates of the upper row
+TO_LOW = 1.50
+Q_LOW = 1.60
+TN_LOW = 2.00
+QN_MIDDLE = 2.30
+T_MIDDLE = 2.50
+TN_HIGH = 3.00
+Q_HIGH = 3.50
+
+# pin tracks of the router
+SI_PIN = 11.52
+Q_PIN = 11.04
+T_PIN = 12.00
+TO_PIN = 8.16
+
+# The T inverter's TN wall keeps Metal1 space from the Q pad.
+T_LEFT = 11.45
+
+
+class Mirror:
+    """The upper row, drawn in the coordinates of an ordinary row and mirrored about the top rail."""
+
+    def __init__(self, canvas, height):
+        self.canvas, self.height, self.template = canvas, height, canvas.template
+
+    def flip(self, y):
+        return snap(self.height - y)
+
+    def rect(self, layer, x0, y0, x1, y1):
+        return self.canvas.rect(layer, x0, self.flip(y1), x1, self.flip(y0))
+
+    def pin(self, layer, net, x0, y0, x1, y1, at=None):
+        at = at and (at[0], self.flip(at[1]))
+        return self.canvas.pin(layer, net, x0, self.flip(y1), x1, self.flip(y0), at=at)
 
 
 class Strip:
     """Transistors on one Activ strip, gates of their own widths, aligned on one edge.
 
     items alternate diffusions and gates. A diffusion is (net, gap) with the gap
-    between gate edges, or None as net for an uncontacted series node. A gate is
-    (name, net, width).
+    between gate edges, or None as net for an uncontacted series node. A third
+    element places the contacts of a long gap: "left" next to the gate on its
+    left, "outer" at the far end of an end diffusion. A gate is (name, net, width).
     """
 
     def __init__(self, canvas, kind, left, edge, align, items):
@@ -39,8 +85,10 @@ class Strip:
                 self.gates[name] = dict(net=net, x=snap(cursor + HALF), width=width, span=self.span(width))
                 cursor = snap(cursor + L)
             else:
-                net, gap = item
-                self.diffusions.append(dict(net=net, left=cursor, right=snap(cursor + gap), index=index // 2))
+                net, gap = item[:2]
+                place = item[2] if len(item) > 2 else None
+                self.diffusions.append(dict(net=net, left=cursor, right=snap(cursor + gap), index=index // 2,
+                                            place=place))
                 cursor = snap(cursor + gap)
         self.left, self.right = left, cursor
         self._draw(widths)
@@ -52,9 +100,8 @@ class Strip:
 
     def _draw(self, widths):
         c = self.canvas
-        gates = list(self.gates.values())
         count = len(self.diffusions)
-        for gate in gates:
+        for gate in self.gates.values():
             low, high = gate["span"]
             c.rect("Activ", gate["x"] - HALF, low, gate["x"] + HALF, high)
             c.rect("GatPoly", gate["x"] - HALF, snap(low - rules.GATE_EXTENSION), gate["x"] + HALF,
@@ -75,10 +122,14 @@ class Strip:
             diffusion["x"] = snap((diffusion["left"] + diffusion["right"]) / 2)
             if diffusion["net"] is None:
                 continue
+            inset = rules.CONT_TO_GATE + rules.CONT / 2
+            outer = rules.CONT_IN_ACTIV + rules.CONT / 2
             if index == 0:
-                diffusion["x"] = snap(diffusion["right"] - rules.CONT_TO_GATE - rules.CONT / 2)
+                diffusion["x"] = snap(diffusion["left"] + outer if diffusion["place"] else diffusion["right"] - inset)
             elif index == count - 1:
-                diffusion["x"] = snap(diffusion["left"] + rules.CONT_TO_GATE + rules.CONT / 2)
+                diffusion["x"] = snap(diffusion["right"] - outer if diffusion["place"] else diffusion["left"] + inset)
+            elif diffusion["place"] == "left":
+                diffusion["x"] = snap(diffusion["left"] + inset)
             usable = narrow - 2 * rules.CONT_IN_ACTIV
             number = max(1, math.floor((usable - rules.CONT) / (rules.CONT + rules.CONT_SPACE) + 1e-9) + 1)
             extent = number * rules.CONT + (number - 1) * rules.CONT_SPACE
@@ -98,7 +149,6 @@ class Strip:
         return self.diffusions[index]
 
 
-
 def metal(c, x0, y0, x1, y1):
     c.rect("Metal1", snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1)))
 
@@ -114,10 +164,9 @@ def vline(c, x, y0, y1):
 
 def contact(c, x, y, column=None, tall=False):
     """Poly contact on (x, y), joined by a poly stub to a gate column at x = column."""
-    pad = rules.CONT / 2 + rules.CONT_IN_POLY
-    c.rect("GatPoly", snap(x - pad), snap(y - pad), snap(x + pad), snap(y + pad))
+    c.rect("GatPoly", snap(x - PAD), snap(y - PAD), snap(x + PAD), snap(y + PAD))
     if column is not None and column != x:
-        c.rect("GatPoly", snap(min(x, column - HALF)), snap(y - pad), snap(max(x, column + HALF)), snap(y + pad))
+        c.rect("GatPoly", snap(min(x, column - HALF)), snap(y - PAD), snap(max(x, column + HALF)), snap(y + PAD))
     c.rect("Cont", snap(x - rules.CONT / 2), snap(y - rules.CONT / 2), snap(x + rules.CONT / 2), snap(y + rules.CONT / 2))
     cap = rules.M1_END if tall else 0
     metal(c, x - rules.CONT / 2, y - rules.CONT / 2 - cap, x + rules.CONT / 2, y + rules.CONT / 2 + cap)
@@ -127,13 +176,19 @@ def poly(c, x, y0, y1):
     c.rect("GatPoly", snap(x - HALF), snap(min(y0, y1)), snap(x + HALF), snap(max(y0, y1)))
 
 
+def runner(c, y, x0, x1):
+    """Horizontal poly, as tall as a contact pad so that no narrow notch forms at a pad."""
+    c.rect("GatPoly", snap(min(x0, x1)), snap(y - PAD), snap(max(x0, x1)), snap(y + PAD))
+
+
 def via(c, x, y):
     """Via1 onto Metal2, with a Metal1 pad long in x."""
     route.via1(c, x, y, bottom=(0.29, 0.21), top=None)
 
 
-def via_both(c, x, y):
-    route.via1(c, x, y, bottom=(0.29, 0.21), top=(0.20, 0.29))
+def landing(c, x, y):
+    """Via1 onto Metal2, with a Metal1 pad long in y, at the end of a vertical stub."""
+    route.via1(c, x, y, bottom=(0.21, 0.29), top=None)
 
 
 def supply(c, strip, indices, rail):
@@ -143,10 +198,36 @@ def supply(c, strip, indices, rail):
         vline(c, diffusion["x"], rail, high if rail < low else low)
 
 
+def reach(c, strip, index, y):
+    """Metal1 from a diffusion's contacts on to y."""
+    diffusion = strip.diffusion(index)
+    low, high = diffusion["metal"]
+    vline(c, diffusion["x"], min(low, y - rules.M1_WIDTH / 2), max(high, y + rules.M1_WIDTH / 2))
+    return diffusion["x"]
+
+
+def wall(c, lower, upper, index):
+    """Metal1 from an NMOS diffusion straight up to the PMOS diffusion above it."""
+    x = lower.diffusion(index)["x"]
+    vline(c, x, lower.diffusion(index)["metal"][0], upper.diffusion(index)["metal"][1])
+    return x
+
+
+def crossing(c, lower, upper, index, low, high):
+    """Via1 at both ends of a diffusion column, for a Metal2 track that joins them."""
+    x = lower.diffusion(index)["x"]
+    landing(c, x, low)
+    vline(c, x, lower.diffusion(index)["metal"][1] - rules.M1_WIDTH, low)
+    landing(c, x, high)
+    vline(c, x, high, upper.diffusion(index)["metal"][0] + rules.M1_WIDTH)
+    return x
+
+
 def build(template):
     c = Canvas("opwor_count_bit_1", template)
-    site = skeleton.draw(c)
-    vss, vdd = 0.0, site.height
+    site = skeleton.draw(c, "opwor_slice2")
+    vss, vdd = 0.0, template.row
+    top = Mirror(c, site.height)
 
     # clock inverters
     a_n = Strip(c, "nmos", 0.12, MAIN_N, "bottom",
@@ -243,7 +324,7 @@ def build(template):
         contact(c, gx, track[level])
         hline(c, track[level], min(x, gx) - 0.13 if gx < x else x - 0.08, max(x, gx) + 0.13 if gx > x else x + 0.08)
 
-    # M in the upper half, its contact moved off the MB stub
+    # M in the upper half of the row, its contact moved off the MB stub
     contact(c, 4.72, track[15], nmos["c6"]["x"])
     stub(latch_p, 7, 15)
     x = stub(latch_q, 2, 15)
@@ -269,14 +350,144 @@ def build(template):
         contact(c, nmos[gate]["x"], track[9])
     hline(c, track[9], nmos["c2"]["x"] - 0.13, nmos["c12"]["x"] + 0.13)
 
-    # RD from its bus, on towards its inverter
+    # place the QN inverter, mux and RD inverter
+    qn_left = snap(QN_COLUMN + rules.CONT / 2 + rules.CONT_IN_ACTIV - 2 * END - L)
+    b_n = Strip(c, "nmos", qn_left, MAIN_N, "bottom", [("VSS", END), ("b1", "S", 0.55), ("QN", END)])
+    b_p = Strip(c, "pmos", qn_left, MAIN_P, "top", [("VDD", END), ("b1", "S", 0.84), ("QN", END)])
+    mux_left = snap(X_COLUMN - rules.CONT / 2 - rules.CONT_IN_ACTIV)
+    gap = 0.86
+    wide = snap(END + 0.085)
+    m_n = Strip(c, "nmos", mux_left, MAIN_N, "bottom",
+                [("X", END), ("m1", "RDN", 0.42), ("D", gap, "left"), ("m2", "RD", 0.42), ("SI", wide, "outer")])
+    m_p = Strip(c, "pmos", mux_left, MAIN_P, "top",
+                [("X", END), ("m1", "RD", 0.64), ("D", gap, "left"), ("m2", "RDN", 0.64), ("SI", wide, "outer")])
+    r_left = snap(m_n.right + rules.ACTIV_SPACE)
+    r_n = Strip(c, "nmos", r_left, MAIN_N, "bottom", [("RDN", END), ("r1", "RD", 0.42), ("VSS", END)])
+    r_p = Strip(c, "pmos", r_left, MAIN_P, "top", [("RDN", END), ("r1", "RD", 0.64), ("VDD", END)])
+    supply(c, b_n, [0], vss)
+    supply(c, b_p, [0], vdd)
+    supply(c, r_n, [1], vss)
+    supply(c, r_p, [1], vdd)
+
+    # bring S to the QN inverter
+    s_gate = b_n.gate("b1")
+    poly(c, s_gate["x"], s_gate["poly"][1], b_p.gate("b1")["poly"][0])
+    contact(c, s_gate["x"], S_TRACK)
+    contact(c, nmos["c1"]["x"], track[10])
+    hline(c, track[10], nmos["c1"]["x"] - 0.13, s_gate["x"] + 0.13)
+
+    # join RD through a poly Z
+    # The mux gates swap RD and RDN between NMOS and PMOS, so RD crosses on poly and RDN on Metal1.
     rd = next(bus for bus in template.buses if bus.net == "RD")
     via(c, rd.x, 3.30)
-    hline(c, track[7], rd.x - 0.145, 8.98)
+    hline(c, RD_TRACK, rd.x - 0.145, X_COLUMN + 0.13)
+    contact(c, X_COLUMN, RD_TRACK)
+    first, second = m_n.gate("m1")["x"], m_n.gate("m2")["x"]
+    runner(c, RD_TRACK, X_COLUMN, r_n.gate("r1")["x"])
+    poly(c, second, m_n.gate("m2")["poly"][1], RD_TRACK)
+    poly(c, first, RD_TRACK, m_p.gate("m1")["poly"][0])
+    poly(c, r_n.gate("r1")["x"], r_n.gate("r1")["poly"][1], r_p.gate("r1")["poly"][0])
 
-    # D back from the mux, S out to the QN inverter
-    contact(c, nmos["c11"]["x"], track[8])
-    hline(c, track[8], nmos["c11"]["x"] - 0.13, 8.78)
-    contact(c, nmos["c1"]["x"], track[10])
-    hline(c, track[10], nmos["c1"]["x"] - 0.13, 9.275)
+    # join RDN beside the D wall
+    rdn = wall(c, r_n, r_p, 0)
+    inverter = snap(r_n.gate("r1")["x"] - HALF - rules.POLY_SPACE - PAD)
+    runner(c, RDN_HIGH, second, inverter)
+    contact(c, inverter, RDN_HIGH, tall=True)
+    hline(c, RDN_HIGH, inverter, rdn)
+    poly(c, second, RDN_HIGH, m_p.gate("m2")["poly"][0])
+    contact(c, second, RDN_HIGH, tall=True)
+    turn = snap(m_n.diffusion(1)["x"] + 0.34)
+    poly(c, first, m_n.gate("m1")["poly"][1], RDN_LOW)
+    runner(c, RDN_LOW, first, turn)
+    contact(c, turn, RDN_LOW, tall=True)
+    vline(c, turn, RDN_LOW, RDN_HIGH)
+    hline(c, RDN_HIGH, turn - 0.08, second)
+
+    # return D to the latch
+    d = wall(c, m_n, m_p, 1)
+    contact(c, nmos["c11"]["x"], D_TRACK)
+    hline(c, D_TRACK, nmos["c11"]["x"] - 0.13, d)
+
+    # draw the SI wall and pin
+    wall(c, m_n, m_p, 2)
+    c.pin("Metal1", "SI", snap(SI_PIN - 0.275), SI_PAD - 0.15, snap(SI_PIN + 0.425), SI_PAD + 0.15, at=(SI_PIN, SI_PAD))
+
+    # land QN and X on Metal2
+    crossing(c, b_n, b_p, 1, 1.25, 6.00)
+    crossing(c, m_n, m_p, 0, 1.16, 6.10)
+
+    # place the upper row mirrored
+    x_n = Strip(top, "nmos", snap(QN_COLUMN - rules.CONT / 2 - rules.CONT_IN_ACTIV), MAIN_N, "bottom",
+                [("QN", END), ("x1", "T", 0.42), ("X", CONTACTED), ("x2", "TN", 0.42), ("Q", wide, "outer")])
+    x_p = Strip(top, "pmos", x_n.left, MAIN_P, "top",
+                [("QN", END), ("x1", "TN", 0.64), ("X", CONTACTED), ("x2", "T", 0.64), ("Q", wide, "outer")])
+    q_right = snap(x_n.left - rules.ACTIV_SPACE)
+    q_left = snap(q_right - 2 * END - L)
+    q_n = Strip(top, "nmos", q_left, MAIN_N, "bottom", [("VSS", END), ("q1", "QN", 0.74), ("Q", END)])
+    q_p = Strip(top, "pmos", q_left, MAIN_P, "top", [("VDD", END), ("q1", "QN", 1.12), ("Q", END)])
+    o_right = snap(q_left - rules.ACTIV_SPACE)
+    o_left = snap(o_right - wide - CONTACTED - END - 2 * L)
+    o_n = Strip(top, "nmos", o_left, MAIN_N, "bottom",
+                [("VSS", wide, "outer"), ("o1", "QN", 0.50), ("TO", CONTACTED), ("o2", "TN", 0.50), ("VSS", END)])
+    o_p = Strip(top, "pmos", o_left, MAIN_P, "top",
+                [("TO", wide, "outer"), ("o1", "QN", 1.12), (None, CONTACTED), ("o2", "TN", 1.12), ("VDD", END)])
+    t_n = Strip(top, "nmos", T_LEFT, MAIN_N, "bottom", [("TN", END), ("t1", "T", 0.42), ("VSS", END)])
+    t_p = Strip(top, "pmos", T_LEFT, MAIN_P, "top", [("TN", END), ("t1", "T", 0.64), ("VDD", END)])
+    supply(top, q_n, [0], vss)
+    supply(top, q_p, [0], vdd)
+    supply(top, o_n, [0, 2], vss)
+    supply(top, o_p, [2], vdd)
+    supply(top, t_n, [1], vss)
+    supply(top, t_p, [1], vdd)
+    for strip, partner, name in ((q_n, q_p, "q1"), (o_n, o_p, "o1"), (o_n, o_p, "o2"), (t_n, t_p, "t1")):
+        poly(top, strip.gate(name)["x"], strip.gate(name)["poly"][1], partner.gate(name)["poly"][0])
+
+    # join QN and X across the rail
+    crossing(top, x_n, x_p, 0, 1.16, 6.10)
+    crossing(top, x_n, x_p, 1, 1.16, 6.10)
+    via(top, QN_COLUMN, QN_MIDDLE)
+    hline(top, QN_MIDDLE, o_n.gate("o1")["x"] - 0.08, QN_COLUMN)
+    contact(top, q_n.gate("q1")["x"], QN_MIDDLE)
+    contact(top, o_n.gate("o1")["x"], QN_MIDDLE, tall=True)
+    for column, low in ((QN_COLUMN, 1.25), (X_COLUMN, 1.16)):
+        c.rect("Metal2", column - rules.M2_WIDTH / 2, snap(low - 0.145), column + rules.M2_WIDTH / 2,
+               snap(site.height - 1.16 + 0.145))
+
+    # join T through a poly Z
+    first, second = x_n.gate("x1")["x"], x_n.gate("x2")["x"]
+    poly(top, first, x_n.gate("x1")["poly"][1], T_MIDDLE)
+    runner(top, T_MIDDLE, first, T_PIN)
+    poly(top, second, T_MIDDLE, x_p.gate("x2")["poly"][0])
+    contact(top, T_PIN, T_MIDDLE)
+    top.pin("Metal1", "T", snap(T_PIN - 0.14), T_MIDDLE - 0.15, snap(T_PIN + 0.56), T_MIDDLE + 0.15, at=(T_PIN, T_MIDDLE))
+
+    # join TN beside the X column
+    tn = wall(top, t_n, t_p, 0)
+    poly(top, second, x_n.gate("x2")["poly"][1], TN_LOW)
+    inverter = snap(t_n.gate("t1")["x"] - HALF - rules.POLY_SPACE - PAD)
+    runner(top, TN_LOW, second, inverter)
+    contact(top, second, TN_LOW, tall=True)
+    contact(top, inverter, TN_LOW, tall=True)
+    hline(top, TN_LOW, inverter, tn)
+    metal(top, X_COLUMN - 0.08, TN_LOW - 0.13, second + 0.08, TN_LOW + 0.13)
+    vline(top, X_COLUMN, TN_LOW - 0.08, TN_HIGH + 0.08)
+    poly(top, first, TN_HIGH, x_p.gate("x1")["poly"][0])
+    contact(top, first, TN_HIGH)
+    hline(top, TN_HIGH, o_n.gate("o2")["x"] - 0.13, X_COLUMN + 0.08)
+    contact(top, o_n.gate("o2")["x"], TN_HIGH)
+
+    # bring Q to its wall and pin
+    q = wall(top, x_n, x_p, 2)
+    reach(top, q_n, 1, Q_LOW)
+    reach(top, q_p, 1, Q_HIGH)
+    hline(top, Q_LOW, q_n.diffusion(1)["x"] - 0.08, q)
+    hline(top, Q_HIGH, q_n.diffusion(1)["x"] - 0.08, q)
+    top.pin("Metal1", "Q", q - 0.08, Q_HIGH - 0.15, snap(q + 0.62), Q_HIGH + 0.15, at=(Q_PIN, Q_HIGH))
+
+    # bring TO to its pin
+    to = o_n.diffusion(0)["x"]
+    reach(top, o_n, 1, TO_LOW)
+    vline(top, to, TO_LOW - 0.08, o_p.diffusion(0)["metal"][1])
+    hline(top, TO_LOW, to - 0.08, TO_PIN)
+    top.pin("Metal1", "TO", snap(TO_PIN - 0.34), TO_LOW - 0.15, snap(TO_PIN + 0.36), TO_LOW + 0.15, at=(TO_PIN, TO_LOW))
     return c
