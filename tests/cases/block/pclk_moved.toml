@@ -30,6 +30,10 @@ symmetry = "X"
 
 [site.opwor_slice2]
 # Two rows. The comparator and the counter bit with driver need 110 to 140 um2.
+# The plain counter bit needs it too. On one row its clock inverters and latch
+# took 28 devices up to x = 8.58 um, and the other 20 devices and four pins did
+# not fit in the 4.5 um left, since several of their nets had to cross on Metal2
+# and the LEF's single Metal2 OBS box would have covered the pin tracks.
 width = 13.44
 height = 15.12
 class = "CORE"
