@@ -184,32 +184,61 @@ XN22, XN23   0.50 each      NOR TO, parallel pull-downs
 Floorplan
 ~~~~~~~~~
 
-This is the plan drawn up before the layout. It aims at the single-height site. A row of 24 complementary gate columns would need about 15 um, so the cell stacks two device strips in each band.
+The cell was first planned and drawn on the single-height site ``opwor_slice`` (13.44 by 7.56 um). The clock inverters and the whole latch, 28 devices, fit in one row of gate columns from x = 0.12 um to 8.58 um. The other 20 devices (the mux, the XOR, the RD and T inverters, the QN and Q inverters and the NOR) and the four pins did not fit in the 4.5 um that was left. On gate columns that two devices share, the NMOS and PMOS halves of the mux and of the XOR swap sides, so several nets (SI, Q, QN, TN and TO) would have needed Metal2 to cross. Magic's ``lef write -hide`` turns all internal Metal2 into one bounding box of OBS, so those tracks would also have had to stand side by side and leave the pin tracks free. The cell is therefore drawn on the double-height site ``opwor_slice2`` (13.44 by 15.12 um).
 
-The main strips hold the 36 devices that reach a rail. The NMOS strip stands on the bottom of the NMOS band (Activ from y = 0.48 um) and the PMOS strip hangs from the top of the PMOS band (Activ up to y = 7.08 um), so every source on VSS or VDD drops straight onto its rail. Their gates are vertical poly columns that run from one strip to the other.
+The frame has VSS at y = 0, VDD at y = 7.56 um and VSS again at y = 15.12 um. The lower half is an ordinary row, with NMOS at the bottom (Activ from y = 0.48 um) and PMOS under the VDD rail (Activ up to y = 7.08 um). The upper half is its mirror, with PMOS above the VDD rail (Activ from y = 8.04 um) and NMOS under the top rail (Activ up to y = 14.64 um). The VDD rail and its NWell tie run the full width, so a net that passes from one half to the other cannot cross on Metal1 or on poly. The rows hold these devices, left to right:
 
-The inner strips hold the 12 transmission-gate devices, which reach no rail. The inner NMOS strip ends at y = 3.47 um, 0.31 um below the NWell, and the inner PMOS strip starts at y = 4.09 um. Each inner device sits on a column of the main strips that carries the same gate net, so it needs no poly of its own:
+=====  ================  ============================================
+Half   x (um)            Devices
+=====  ================  ============================================
+Lower  0.12 to 1.44      Clock inverters (CK to CKN, CKN to CKP)
+Lower  1.65 to 8.58      Latch with the NAND of D and RST_N
+Lower  8.94 to 9.75      QN inverter
+Lower  9.96 to 11.845    Mux (SI while RD is high, X while RD is low)
+Lower  12.055 to 12.865  RD inverter
+Upper  6.815 to 8.22     NOR TO of TN and QN
+Upper  8.43 to 9.24      Output inverter (QN to Q)
+Upper  9.45 to 10.855    XOR (QN while T is high, Q while T is low)
+Upper  11.45 to 12.26    T inverter
+=====  ================  ============================================
 
-* the slave gate on the master hold's clock column (CKP in the NMOS band, CKN in the PMOS band, cut apart between the inner strips),
-* the master gate on the slave hold's clock column (CKN below, CKP above),
-* the mux on the column of the RD inverter, with a short column of its own for RDN,
-* the XOR on the columns of the T inverter and of the NOR's TN input.
+The clock and the latch are drawn as planned for the single-height site. CK enters from its bus at x = 1.44 um through a Via1 at y = 3.54 um onto the CK column of the clock inverter. RD enters from its bus at x = 1.92 um through a Via1 at y = 3.30 um onto a Metal1 track at y = 3.20 um, which runs through the latch to the mux. RST_N enters from its bus at x = 2.88 um through a Via1 at y = 3.84 um onto a Metal1 track at y = 3.88 um, which reaches the three RST_N columns of the latch. The bus field (x from 0.86 um to 7.30 um) holds no other Metal2, and neither does the rest of the cell outside the two crossings below.
 
-The Metal1 channels run between the main and the inner strips of each band and, where no inner strip stands, across the whole middle of the cell. The columns, left to right, are:
+S leaves the latch on a Metal1 track at y = 4.22 um to the gate of the QN inverter, and D comes back from the mux on a track at y = 3.54 um to the D column of the latch. The two gates of the mux carry RD in one transistor and RDN in the other, swapped between NMOS and PMOS. RD therefore crosses between them on a poly Z, which also runs on to the gate of the RD inverter, and RDN crosses on Metal1 beside the Metal1 wall that joins the two halves of D. The XOR is drawn in the same way, with T on the poly Z and TN on Metal1 beside the X column.
 
-=====  ================  ==========================================  ===========================
-Group  x (um)            Main strips                                 Inner strips
-=====  ================  ==========================================  ===========================
-A      0.12 to 1.44      Clock inverters (CK, CKN)
-B      1.65 to 3.48      NAND DB and master inverter
-C      3.69 to 7.05      Master hold and NAND SB                     Slave gate
-D      7.26 to 9.09      Slave hold and QN inverter                  Master gate
-E      9.33 to 10.68     RD inverter and output inverter             Mux
-F      10.89 to 12.78    T inverter and NOR                          XOR
-=====  ================  ==========================================  ===========================
+Only two nets cross the VDD rail, both on Metal2 in the free half:
 
-The clock enters from its bus at x = 1.44 um onto the CK column of group A. CKN leaves the clock inverter on the poly of the CKN column, which reaches both channels, and CKP on a Metal1 strap at the left edge. Both run to the right in the lower and the upper channel to the clock columns of groups C and D. RST_N drops from its bus at x = 2.88 um onto a Metal1 track in the middle of the cell and reaches the RST_N columns of groups B and C. RD drops from its bus at x = 1.92 um onto another middle track and runs to the RD column of group E. D runs back from the mux to the D column of group B, and DB from group B to the master gate in group D.
+======  ========  ====================  =================================================
+Net     x (um)    y (um)                Lands on
+======  ========  ====================  =================================================
+QN      9.60      1.105 to 14.105       Both drains of the QN inverter, both QN sources
+                                        of the XOR, and the QN track of the upper row
+X       10.11     1.015 to 14.105       Both X sources of the mux and both X drains of
+                                        the XOR
+======  ========  ====================  =================================================
 
-Every column of the bus field (x from 0.86 um to 7.30 um) is wired in Metal1 and GatPoly only. In the free half, the cell plans to use Metal2 only where a net must cross an inner strip: SI, whose two halves of the mux face opposite channels, on the track at x = 10.08 um, and TO, from the NOR's pull-down to its pull-up, on the track at x = 12.96 um. The other tracks from x = 7.68 um to 13.20 um are left to the router. The pins are Metal1 pads over router tracks near their nets: SI at x = 9.12 um, Q at x = 10.56 um, T at x = 11.52 um and TO at x = 12.48 um.
+The LEF of ``make lef CELL=opwor_count_bit_1`` has one Metal2 OBS box over them, from x = 9.50 um to 10.21 um, which blocks the router tracks at x = 9.60 um and 10.08 um. Every other track from x = 7.68 um to 13.20 um stays free. The pins are Metal1 pads over router tracks outside that box, with room for the router's Via1:
 
-The columns are estimated to end at x = 12.78 um, so the cell uses about 12.7 um of the 13.2 um inside the side keep-outs. For comparison, the kit builds the same function from sg13g2_sdfrbpq_1, an XOR and an AND in about 23 um of one 3.78 um row, and the slice holds 26.9 um of such rows.
+======  ==================  ==================  =================
+Pin     x (um)              y (um)              Router track (um)
+======  ==================  ==================  =================
+T       11.860 to 12.560    12.470 to 12.770    12.00
+SI      11.245 to 11.945    1.450 to 1.750      11.52
+Q       10.625 to 11.325    11.470 to 11.770    11.04
+TO      7.820 to 8.520      13.470 to 13.770    8.16
+======  ==================  ==================  =================
+
+The LEF names ``SITE opwor_slice2`` and ``SIZE 13.440 BY 15.120``. The schematic needed no change, because every device keeps its width and the NOR's series pull-up keeps its order.
+
+``signoff run signoff/opwor.toml --only drc,lvs,pex,lef,original,abutment -v`` judges the cell as follows. No figure of it depends on a corner.
+
+==========  ===============================================================
+Check       Result for opwor_count_bit_1
+==========  ===============================================================
+drc         No violation
+lvs         48 devices and 12 ports match, 203.21 um2 of area
+pex         52.92 fF of wiring
+lef         13.44 by 15.12 um, 12 pins, no metal outside a PIN or OBS
+original    Differs from all 168 kit cells
+abutment    No violation on 15 side-by-side junctions in 8 rows 15.12 um tall
+==========  ===============================================================
