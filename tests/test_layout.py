@@ -65,6 +65,12 @@ def slices(tmp_path_factory):
     return {cell: Gds(out / f"{cell}.gds") for cell in CELLS}
 
 
+def site_of(shapes):
+    """The template site as tall as the slice's prBoundary."""
+    box = shapes.region(TEMPLATE.boundary_layer, "boundary").bbox()
+    return TEMPLATE.site_for_height(round(box.height() * shapes.layout.dbu, 6))
+
+
 def check_strip(shapes, layer, net, left, right, height):
     """One metal strip from bottom to top side, with its pin and label."""
     strip = db.Box(um(left), 0, um(right), um(height))
@@ -82,7 +88,7 @@ def check_strip(shapes, layer, net, left, right, height):
 @pytest.mark.parametrize("bus", TEMPLATE.drawn_buses, ids=lambda bus: bus.net)
 def test_bus(slices, cell, bus):
     print(f"layout: {cell} bus {bus.net} on {bus.layer} from {bus.left:.3f} to {bus.right:.3f}")
-    check_strip(slices[cell], bus.layer, bus.net, bus.left, bus.right, SITE.height)
+    check_strip(slices[cell], bus.layer, bus.net, bus.left, bus.right, site_of(slices[cell]).height)
 
 
 @pytest.mark.parametrize("spine", TEMPLATE.spines, ids=lambda spine: spine.net)
@@ -99,12 +105,14 @@ def test_rails(slices, cell):
     metal = shapes.region(layer)
     half = TEMPLATE.rail_width / 2
     keepout = TEMPLATE.keepout
-    rails = TEMPLATE.rails(SITE.height)
-    assert rails == [("VSS", 0.0), ("VDD", SITE.height)]
+    site = site_of(shapes)
+    rails = TEMPLATE.rails(site.height)
+    rows = round(site.height / TEMPLATE.row)
+    assert rails == [("VSS" if row % 2 == 0 else "VDD", row * TEMPLATE.row) for row in range(rows + 1)]
 
     for net, y in rails:
         print(f"layout: {cell} rail {net} at y = {y}")
-        rail = db.Box(0, um(y - half), um(SITE.width), um(y + half))
+        rail = db.Box(0, um(y - half), um(site.width), um(y + half))
 
         # check cover, pin and label
         assert (db.Region(rail) - metal).is_empty(), f"{net}: rail is not fully drawn"
@@ -112,7 +120,7 @@ def test_rails(slices, cell):
         assert any(text.y == um(y) for text in shapes.texts(layer, net)), f"{net}: no label on the rail"
 
         # check width at both sides
-        for x0, x1 in ((0, keepout), (SITE.width - keepout, SITE.width)):
+        for x0, x1 in ((0, keepout), (site.width - keepout, site.width)):
             side = db.Region(db.Box(um(x0), um(y - 1.0), um(x1), um(y + 1.0)))
             expected = side & db.Region(rail)
             assert ((metal & side) ^ expected).is_empty(), f"{net}: rail is not {TEMPLATE.rail_width} um wide at x = {x0}"
@@ -122,7 +130,9 @@ def test_rails(slices, cell):
 def test_boundary(slices, cell):
     print(f"layout: {cell} boundary")
     boundary = slices[cell].region(TEMPLATE.boundary_layer, "boundary")
-    assert list(boundary.each()) == [db.Polygon(db.Box(0, 0, um(SITE.width), um(SITE.height)))]
+    site = site_of(slices[cell])
+    print(f"layout: {cell} on site {site.name}")
+    assert list(boundary.each()) == [db.Polygon(db.Box(0, 0, um(site.width), um(site.height)))]
 
 
 # probed node of the domino

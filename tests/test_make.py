@@ -14,7 +14,7 @@ VENV = ROOT / "build" / "venv"
 SOURCES = ["Makefile", "requirements.txt", "opwor", "cells", "template", "signoff", "benches"]
 TAP = "opwor_tap_1"
 DOMINO = "opwor_domino_or8_1"
-CELLS = ["opwor_tap_1", "opwor_domino_or8_1", "opwor_pseudo_nor8_1"]
+CELLS = ["opwor_tap_1", "opwor_domino_or8_1", "opwor_pseudo_nor8_1", "opwor_count_bit_1"]
 
 # made later than the layout, planted to see that a failed layout removes them
 LATER = ["build/extracted/{cell}.spice", "build/char/tt/{cell}.json", "build/char/ss/{cell}.json",

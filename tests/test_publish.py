@@ -9,7 +9,7 @@ from opwor import library
 from opwor.views import publish
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ["opwor_tap_1", "opwor_domino_or8_1", "opwor_pseudo_nor8_1"]
+CELLS = ["opwor_tap_1", "opwor_domino_or8_1", "opwor_pseudo_nor8_1", "opwor_count_bit_1"]
 LIBS = ["lib/opwor_typ_1p20V_25C.lib", "lib/opwor_slow_1p08V_125C.lib"]
 EXPECTED = sorted([f"lef/{cell}.lef" for cell in CELLS] + ["lef/opwor_sites.lef"] + LIBS
                   + [f"verilog/{cell}.v" for cell in CELLS])
