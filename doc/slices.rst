@@ -154,6 +154,117 @@ XN4      0.74 / 0.13  Output inverter, pull-down
 
 Each gate net has its own poly column, which joins an NMOS and a PMOS strip, and the five columns sit at a 1.02 um pitch from x = 8.145 um to 12.225 um. The HIT pin is a Metal1 pad over the HIT column, from 8.815 um to 9.515 um in x and from 4.05 um to 4.35 um in y, so it covers the router track at 9.12 um. The Q pin is a Metal1 bar from 12.33 um to 12.63 um in x and from 0.87 um to 6.81 um in y, over the router track at 12.48 um. HCLR_N reaches both clear gates from its bus through one Via1 at x = 2.40 um, y = 2.00 um, and a Metal1 wire under the bus field. The slice draws no other Metal2 and no internal label.
 
+opwor_count_bit_1
+-----------------
+
+The counter bit is a master-slave flip-flop with its own next-state logic. On the rising edge of CK, Q takes SI while RD is high and Q xor T while RD is low. RST_N low clears Q at once, whatever the clock does. TO is T and Q, which you pass to the T input of the next bit to build a ripple-free synchronous counter.
+
+=======  ==========  =====================================================
+Port     Direction   Meaning
+=======  ==========  =====================================================
+T        input       Toggle enable, Q inverts on the clock edge when high
+SI       input       Shift input, taken while RD is high
+Q        output      State of the bit
+TO       output      T and Q, the toggle enable of the next bit
+=======  ==========  =====================================================
+
+CK, RD and RST_N come from their column buses. The cell passes PCLK, HCLR_N and EN_N through.
+
+Transistors
+~~~~~~~~~~~
+
+Every device has L = 0.13 um.
+
+===========  =============  =========================================================
+Device       Size (um)      Role
+===========  =============  =========================================================
+XP0, XN0     0.74, 0.50     Clock inverter, CK to CKN
+XP1, XN1     0.74, 0.50     Clock inverter, CKN to CKP
+XP2, XN2     0.64, 0.42     Inverter, T to TN
+XP3, XN3     0.64, 0.42     Inverter, RD to RDN
+XN4, XP4     0.42, 0.64     XOR gate passing QN to X while T is high
+XN5, XP5     0.42, 0.64     XOR gate passing Q to X while T is low
+XN6, XP6     0.42, 0.64     Mux gate passing SI to D while RD is high
+XN7, XP7     0.42, 0.64     Mux gate passing X to D while RD is low
+XP8, XP9     0.42 each      NAND DB of D and RST_N, pull-ups
+XN8, XN9     0.42 each      NAND DB, series pull-downs
+XN10, XP10   0.42 each      Master transmission gate, DB to M while CK is low
+XP11, XN11   0.84, 0.55     Master inverter, M to MB
+XP12-XP14    0.42 each      Master hold, M = not (MB and RST_N) while CK is high
+XN12-XN14    0.42 each      Master hold, series pull-down (CKP, MB, RST_N)
+XN15, XP15   0.55, 0.84     Slave transmission gate, MB to S while CK is high
+XP16, XP17   0.42 each      NAND SB of S and RST_N, pull-ups
+XN16, XN17   0.42 each      NAND SB, series pull-downs
+XP18, XP19   0.42 each      Slave hold, series pull-up (SB, CKP)
+XN18, XN19   0.42 each      Slave hold, series pull-down (CKN, SB)
+XP20, XN20   0.84, 0.55     Inverter, S to QN
+XP21, XN21   1.12, 0.74     Output inverter, QN to Q
+XP22, XP23   1.12 each      NOR TO of TN and QN, series pull-up
+XN22, XN23   0.50 each      NOR TO, parallel pull-downs
+===========  =============  =========================================================
+
+Floorplan
+~~~~~~~~~
+
+The cell was first planned and drawn on the single-height site ``opwor_slice`` (13.44 by 7.56 um). The clock inverters and the whole latch, 28 devices, fit in one row of gate columns from x = 0.12 um to 8.58 um. The other 20 devices (the mux, the XOR, the RD and T inverters, the QN and Q inverters and the NOR) and the four pins did not fit in the 4.5 um that was left. On gate columns that two devices share, the NMOS and PMOS halves of the mux and of the XOR swap sides, so several nets (SI, Q, QN, TN and TO) would have needed Metal2 to cross. Magic's ``lef write -hide`` turns all internal Metal2 into one bounding box of OBS, so those tracks would also have had to stand side by side and leave the pin tracks free. The cell is therefore drawn on the double-height site ``opwor_slice2`` (13.44 by 15.12 um).
+
+The frame has VSS at y = 0, VDD at y = 7.56 um and VSS again at y = 15.12 um. The lower half is an ordinary row, with NMOS at the bottom (Activ from y = 0.48 um) and PMOS under the VDD rail (Activ up to y = 7.08 um). The upper half is its mirror, with PMOS above the VDD rail (Activ from y = 8.04 um) and NMOS under the top rail (Activ up to y = 14.64 um). The VDD rail and its NWell tie run the full width, so a net that passes from one half to the other cannot cross on Metal1 or on poly. The rows hold these devices, left to right:
+
+=====  ================  ============================================
+Half   x (um)            Devices
+=====  ================  ============================================
+Lower  0.12 to 1.44      Clock inverters (CK to CKN, CKN to CKP)
+Lower  1.65 to 8.58      Latch with the NAND of D and RST_N
+Lower  8.94 to 9.75      QN inverter
+Lower  9.96 to 11.845    Mux (SI while RD is high, X while RD is low)
+Lower  12.055 to 12.865  RD inverter
+Upper  6.815 to 8.22     NOR TO of TN and QN
+Upper  8.43 to 9.24      Output inverter (QN to Q)
+Upper  9.45 to 10.855    XOR (QN while T is high, Q while T is low)
+Upper  11.45 to 12.26    T inverter
+=====  ================  ============================================
+
+The clock and the latch are drawn as planned for the single-height site. CK enters from its bus at x = 1.44 um through a Via1 at y = 3.54 um onto the CK column of the clock inverter. RD enters from its bus at x = 1.92 um through a Via1 at y = 3.30 um onto a Metal1 track at y = 3.20 um, which runs through the latch to the mux. RST_N enters from its bus at x = 2.88 um through a Via1 at y = 3.84 um onto a Metal1 track at y = 3.88 um, which reaches the three RST_N columns of the latch. The bus field (x from 0.86 um to 7.30 um) holds no other Metal2, and neither does the rest of the cell outside the two crossings below.
+
+S leaves the latch on a Metal1 track at y = 4.22 um to the gate of the QN inverter, and D comes back from the mux on a track at y = 3.54 um to the D column of the latch. The two gates of the mux carry RD in one transistor and RDN in the other, swapped between NMOS and PMOS. RD therefore crosses between them on a poly Z, which also runs on to the gate of the RD inverter, and RDN crosses on Metal1 beside the Metal1 wall that joins the two halves of D. The XOR is drawn in the same way, with T on the poly Z and TN on Metal1 beside the X column.
+
+Only two nets cross the VDD rail, both on Metal2 in the free half:
+
+======  ========  ====================  =================================================
+Net     x (um)    y (um)                Lands on
+======  ========  ====================  =================================================
+QN      9.60      1.105 to 14.105       Both drains of the QN inverter, both QN sources
+                                        of the XOR, and the QN track of the upper row
+X       10.11     1.015 to 14.105       Both X sources of the mux and both X drains of
+                                        the XOR
+======  ========  ====================  =================================================
+
+The LEF of ``make lef CELL=opwor_count_bit_1`` has one Metal2 OBS box over them, from x = 9.50 um to 10.21 um, which blocks the router tracks at x = 9.60 um and 10.08 um. Every other track from x = 7.68 um to 13.20 um stays free. The pins are Metal1 pads over router tracks outside that box, with room for the router's Via1:
+
+======  ==================  ==================  =================
+Pin     x (um)              y (um)              Router track (um)
+======  ==================  ==================  =================
+T       11.860 to 12.560    12.470 to 12.770    12.00
+SI      11.245 to 11.945    1.450 to 1.750      11.52
+Q       10.625 to 11.325    11.470 to 11.770    11.04
+TO      7.820 to 8.520      13.470 to 13.770    8.16
+======  ==================  ==================  =================
+
+The LEF names ``SITE opwor_slice2`` and ``SIZE 13.440 BY 15.120``. The schematic needed no change, because every device keeps its width and the NOR's series pull-up keeps its order.
+
+``signoff run signoff/opwor.toml --only drc,lvs,pex,lef,original,abutment -v`` judges the cell as follows. No figure of it depends on a corner.
+
+==========  ===============================================================
+Check       Result for opwor_count_bit_1
+==========  ===============================================================
+drc         No violation
+lvs         48 devices and 12 ports match, 203.21 um2 of area
+pex         52.92 fF of wiring
+lef         13.44 by 15.12 um, 12 pins, no metal outside a PIN or OBS
+original    Differs from all 168 kit cells
+abutment    No violation on 15 side-by-side junctions in 8 rows 15.12 um tall
+==========  ===============================================================
+
 Timing checks of the sequential slices
 --------------------------------------
 
