@@ -1,14 +1,21 @@
 # Column block constraints
 
-# time the hits against a virtual event clock, and the domino inputs' setup against PCLK
-create_clock -name event -period 10.0
+# One event cycle of 10 ns: PCLK high evaluates from 0 to 5 ns, CK counts at 2.5 ns,
+# and HCLR_N clears the hit latches while PCLK is low.
+create_clock -name event -period 10.0 -waveform {0.0 5.0}
 create_clock -name pclk -period 10.0 -waveform {0.0 5.0} [get_ports PCLK]
+create_clock -name ck -period 10.0 -waveform {2.5 7.5} [get_ports CK]
+
+# hits against the event clock, the clear after PCLK falls, the counter's controls against CK
 set_input_delay 0.0 -clock event [get_ports HIT*]
+set_input_delay 1.0 -clock pclk -clock_fall [get_ports HCLR_N]
+set_input_delay 0.5 -clock ck -clock_fall [get_ports {SI RD RST_N}]
 set_output_delay 0.0 -clock event [get_ports ANY_N]
+set_output_delay 0.0 -clock ck [get_ports SO]
 
 # drive and load
 set_input_transition 0.1 [all_inputs]
-set_load 0.02 [get_ports ANY_N]
+set_load 0.02 [get_ports {ANY_N SO}]
 
 # keep the ratioed gate enabled
 set_case_analysis 0 [get_ports EN_N]

@@ -1,4 +1,4 @@
-// Column block: two-level fast-OR of 64 hits
+// Column block: fast-OR of 64 hits, column-end hit latches and an event counter
 
 module opwor_column_block (
 	HIT0, HIT1, HIT2, HIT3, HIT4, HIT5, HIT6, HIT7,
@@ -10,7 +10,8 @@ module opwor_column_block (
 	HIT48, HIT49, HIT50, HIT51, HIT52, HIT53, HIT54, HIT55,
 	HIT56, HIT57, HIT58, HIT59, HIT60, HIT61, HIT62, HIT63,
 	PCLK, CK, RD, HCLR_N, RST_N, EN_N,
-	ANY_N
+	SI,
+	ANY_N, SO
 );
 
 	input HIT0, HIT1, HIT2, HIT3, HIT4, HIT5, HIT6, HIT7;
@@ -22,9 +23,14 @@ module opwor_column_block (
 	input HIT48, HIT49, HIT50, HIT51, HIT52, HIT53, HIT54, HIT55;
 	input HIT56, HIT57, HIT58, HIT59, HIT60, HIT61, HIT62, HIT63;
 	input PCLK, CK, RD, HCLR_N, RST_N, EN_N;
-	output ANY_N;
+	input SI;
+	output ANY_N, SO;
 
 	wire any0, any1, any2, any3, any4, any5, any6, any7;
+	wire hit0, hit1, hit2, hit3, hit4, hit5, hit6, hit7;
+	wire event_any;
+	wire count0, count1, count2;
+	wire toggle1, toggle2, toggle3;
 
 	// first level: eight domino ORs, evaluating while PCLK is high
 	opwor_domino_or8_1 u_or0 (
@@ -142,6 +148,102 @@ module opwor_column_block (
 		.A6(any6),
 		.A7(any7),
 		.Y(ANY_N),
+		.PCLK(PCLK), .CK(CK), .RD(RD), .HCLR_N(HCLR_N), .RST_N(RST_N), .EN_N(EN_N)
+	);
+
+	// column-end hit latches, set by each column's fast-OR and cleared by HCLR_N
+	opwor_hit_latch_1 u_lat0 (
+		.HIT(any0),
+		.Q(hit0),
+		.PCLK(PCLK), .CK(CK), .RD(RD), .HCLR_N(HCLR_N), .RST_N(RST_N), .EN_N(EN_N)
+	);
+
+	opwor_hit_latch_1 u_lat1 (
+		.HIT(any1),
+		.Q(hit1),
+		.PCLK(PCLK), .CK(CK), .RD(RD), .HCLR_N(HCLR_N), .RST_N(RST_N), .EN_N(EN_N)
+	);
+
+	opwor_hit_latch_1 u_lat2 (
+		.HIT(any2),
+		.Q(hit2),
+		.PCLK(PCLK), .CK(CK), .RD(RD), .HCLR_N(HCLR_N), .RST_N(RST_N), .EN_N(EN_N)
+	);
+
+	opwor_hit_latch_1 u_lat3 (
+		.HIT(any3),
+		.Q(hit3),
+		.PCLK(PCLK), .CK(CK), .RD(RD), .HCLR_N(HCLR_N), .RST_N(RST_N), .EN_N(EN_N)
+	);
+
+	opwor_hit_latch_1 u_lat4 (
+		.HIT(any4),
+		.Q(hit4),
+		.PCLK(PCLK), .CK(CK), .RD(RD), .HCLR_N(HCLR_N), .RST_N(RST_N), .EN_N(EN_N)
+	);
+
+	opwor_hit_latch_1 u_lat5 (
+		.HIT(any5),
+		.Q(hit5),
+		.PCLK(PCLK), .CK(CK), .RD(RD), .HCLR_N(HCLR_N), .RST_N(RST_N), .EN_N(EN_N)
+	);
+
+	opwor_hit_latch_1 u_lat6 (
+		.HIT(any6),
+		.Q(hit6),
+		.PCLK(PCLK), .CK(CK), .RD(RD), .HCLR_N(HCLR_N), .RST_N(RST_N), .EN_N(EN_N)
+	);
+
+	opwor_hit_latch_1 u_lat7 (
+		.HIT(any7),
+		.Q(hit7),
+		.PCLK(PCLK), .CK(CK), .RD(RD), .HCLR_N(HCLR_N), .RST_N(RST_N), .EN_N(EN_N)
+	);
+
+	// any latched hit, for the counter while PCLK is high
+	opwor_domino_or8_1 u_event (
+		.A0(hit0),
+		.A1(hit1),
+		.A2(hit2),
+		.A3(hit3),
+		.A4(hit4),
+		.A5(hit5),
+		.A6(hit6),
+		.A7(hit7),
+		.Y(event_any),
+		.PCLK(PCLK), .CK(CK), .RD(RD), .HCLR_N(HCLR_N), .RST_N(RST_N), .EN_N(EN_N)
+	);
+
+	// four-bit event counter, shifted out through SO while RD is high
+	opwor_count_bit_1 u_cnt0 (
+		.T(event_any),
+		.SI(SI),
+		.Q(count0),
+		.TO(toggle1),
+		.PCLK(PCLK), .CK(CK), .RD(RD), .HCLR_N(HCLR_N), .RST_N(RST_N), .EN_N(EN_N)
+	);
+
+	opwor_count_bit_1 u_cnt1 (
+		.T(toggle1),
+		.SI(count0),
+		.Q(count1),
+		.TO(toggle2),
+		.PCLK(PCLK), .CK(CK), .RD(RD), .HCLR_N(HCLR_N), .RST_N(RST_N), .EN_N(EN_N)
+	);
+
+	opwor_count_bit_1 u_cnt2 (
+		.T(toggle2),
+		.SI(count1),
+		.Q(count2),
+		.TO(toggle3),
+		.PCLK(PCLK), .CK(CK), .RD(RD), .HCLR_N(HCLR_N), .RST_N(RST_N), .EN_N(EN_N)
+	);
+
+	opwor_count_bit_1 u_cnt3 (
+		.T(toggle3),
+		.SI(count2),
+		.Q(SO),
+		.TO(),
 		.PCLK(PCLK), .CK(CK), .RD(RD), .HCLR_N(HCLR_N), .RST_N(RST_N), .EN_N(EN_N)
 	);
 

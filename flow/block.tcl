@@ -20,8 +20,8 @@ if {![file isfile $out/frame.tcl]} {
 source $out/frame.tcl
 
 # floorplan, in um and sites
-set rows 3
-set sites 7
+set rows 6
+set sites 10
 set tap_step 3
 set core_x 4.80
 set core_y 6.72
@@ -64,12 +64,21 @@ set die_w [expr {$core_x + $core_w + $margin_right}]
 set die_h [expr {$core_y + $core_h + $margin_top}]
 $block setDieArea [odb::Rect die 0 0 [dbu $die_w] [dbu $die_h]]
 $block setCoreArea [odb::Rect core [dbu $core_x] [dbu $core_y] [dbu [expr {$core_x + $core_w}]] [dbu [expr {$core_y + $core_h}]]]
-set site ""
-foreach lib [$db getLibs] {
-  set found [$lib findSite opwor_slice]
-  if {$found ne "NULL" && $found ne ""} {
-    set site $found
+proc find_site {name} {
+  foreach lib [$::db getLibs] {
+    set found [$lib findSite $name]
+    if {$found ne "NULL" && $found ne ""} {
+      return $found
+    }
   }
+  puts stderr "block: no LEF defines the site $name"
+  exit 1
+}
+set site [find_site opwor_slice]
+set site2 [find_site opwor_slice2]
+if {$rows % 2} {
+  puts stderr "block: $rows rows leave the top row without a second row for a double-height slice"
+  exit 1
 }
 for {set row 0} {$row < $rows} {incr row} {
   set orient [expr {$row % 2 ? "MX" : "R0"}]
@@ -168,6 +177,13 @@ foreach inst [$block getInsts] {
     set centre [expr {([lindex $edges 0] + [lindex $edges 1]) / 2}]
     odb::dbSBox_create [dict get $spine_swires $net] $spine_via3 [expr {[$box xMin] + [dbu $centre]}] $y STRIPE
   }
+}
+
+# Rows of the double-height site overlap each pair of rows from an R0 row up, where a double-height slice
+# finds VSS, VDD and VSS. They are made only now, because pdngen draws a followpin on every row edge.
+for {set row 0} {$row + 1 < $rows} {incr row 2} {
+  odb::dbRow_create $block "double_$row" $site2 [dbu $core_x] [dbu [expr {$core_y + $row * $slice_height}]] \
+    R0 HORIZONTAL $sites [dbu $slice_width]
 }
 
 # place the block pins

@@ -48,7 +48,10 @@ set sta_preset_clear_arcs_enabled 1
 # Pins that a setup, hold, recovery or removal check reads, and the outputs. Each needs a
 # clocked path; check_setup only logs what it finds, so the script counts them itself.
 proc constrained_ends {} {
-  set names [get_full_name [all_outputs]]
+  set names {}
+  foreach port [all_outputs] {
+    lappend names [get_full_name $port]
+  }
   foreach inst [get_cells *] {
     set cell [get_lib_cell -of_objects $inst]
     if {$cell eq ""} {

@@ -2,6 +2,8 @@
 
 import json
 import re
+import subprocess
+import sys
 
 import numpy as np
 import pytest
@@ -23,9 +25,8 @@ LATCH = "opwor_hit_latch_1"
 CASES = ROOT / "tests" / "cases" / "char_sequential"
 NS = 1e-9
 
-# grid point of the second simulation: 0.15 ns slews and 0.02 pF
+# grid point of the second simulations: 0.15 ns slews and each cell's middle load
 SLEW = 0.15
-LOAD = 0.02
 MIDDLE = 2
 CENTRE = 1
 
@@ -60,11 +61,13 @@ def test_counter_machine():
                 key = (related, output, event.kind, "rise" if event.end else "fall")
                 counts[key] = counts.get(key, 0) + 1
     print(f"{COUNTER} events: {counts}")
-    assert counts[("CK", "Q", "rising_edge", "rise")] == 4
-    assert counts[("CK", "Q", "rising_edge", "fall")] == 4
-    assert counts[("CK", "TO", "rising_edge", "rise")] == 3
-    assert counts[("RST_N", "Q", "clear", "fall")] == 16
-    assert counts[("T", "TO", "combinational", "rise")] == 8
+
+    # side states that differ only in pins that change nothing are merged: shift or count for Q
+    assert counts[("CK", "Q", "rising_edge", "rise")] == 2
+    assert counts[("CK", "Q", "rising_edge", "fall")] == 2
+    assert counts[("CK", "TO", "rising_edge", "rise")] == 2
+    assert counts[("RST_N", "Q", "clear", "fall")] == 1
+    assert counts[("T", "TO", "combinational", "rise")] == 1
     assert not any(key[0] in ("SI", "RD") for key in counts), "SI and RD reach no output without the clock"
 
 
@@ -75,9 +78,13 @@ def test_latch_machine():
     assert machine.hold({"HIT": 1, "HCLR_N": 1}, 0) == 1
     assert machine.hold({"HIT": 1, "HCLR_N": 0}, 1) == 0, "the clear must win over HIT"
     assert machine.hold({"HIT": 0, "HCLR_N": 1}, 1) == 1
-    kinds = sorted({(event.related, event.kind) for event in events(cell, machine, "HCLR_N", "Q")})
+    found = events(cell, machine, "HCLR_N", "Q")
+    kinds = sorted({(event.related, event.kind) for event in found})
     print(f"{LATCH}: HCLR_N events {kinds}")
     assert kinds == [("HCLR_N", "clear"), ("HCLR_N", "preset")]
+
+    # HIT is the preset, so the clear keeps a side state with HIT high and one with HIT low
+    assert sorted(event.before["HIT"] for event in found if event.kind == "clear") == [0, 1]
 
 
 # search and picks
@@ -237,16 +244,12 @@ def test_liberty_refuses_bad_check():
 
 # second simulation at tt
 
-def setup_entry(data, pin, edge):
-    entry = next(item for item in data["checks"] if item["pin"] == pin and item["type"] == "setup_rising")
-    return entry[edge]
-
-
-def sweep(folder, centre):
-    """Run SI's rise at leads around centre (s) in one ngspice run; return (lead, delay or None, end level)."""
+def sweep(folder, centre, load):
+    """Run SI's rise at leads around centre (s) with load (pF) in one ngspice run; return (lead, delay or None,
+    end level)."""
     leads = [centre + (index - SWEEP_COUNT / 2) * SWEEP_STEP for index in range(SWEEP_COUNT)] + [1e-9]
     netlist = built(ROOT / "build" / "extracted" / f"{COUNTER}.spice", "extract")
-    params = {"data": f"{SLEW}n", "clock": f"{SLEW}n", "load": f"{LOAD}p", "centre": f"{centre:.6e}",
+    params = {"data": f"{SLEW}n", "clock": f"{SLEW}n", "load": f"{load}p", "centre": f"{centre:.6e}",
               "count": SWEEP_COUNT, "spacing": f"{SWEEP_STEP:.6e}"}
     output = run_case(folder, "sweep", CASES / "setup_sweep.sp", netlist, params)
     assert "error" not in output.lower(), f"ngspice reported an error: {output[-400:]}"
@@ -276,11 +279,15 @@ def first_crossing(times, values, level, start):
 
 def test_si_setup_and_clock_to_q_second_simulation(tmp_path):
     data = results(COUNTER)
-    assert data["constraint_slews"][CENTRE] == SLEW and data["loads"][MIDDLE] == LOAD
-    setup = setup_entry(data, "SI", "rise")[CENTRE][CENTRE] * NS
+    assert data["constraint_slews"][CENTRE] == SLEW
+    load = data["loads"][MIDDLE]
+    entry = next(item for item in data["checks"] if item["pin"] == "SI" and item["type"] == "setup_rising")
+    print(f"setup of SI rising searched with {entry['sides']['rise']}, at the middle load {load} pF")
+    assert entry["sides"]["rise"].endswith("!IQ"), "the deck stores a 1 from a cleared bit, another side state won"
+    setup = entry["rise"][CENTRE][CENTRE] * NS
     arc = next(arc for arc in data["arcs"] if arc["related"] == "CK" and arc["pin"] == "Q")
     table = arc["rise"]["delay"][data["slews"].index(SLEW)][MIDDLE] * NS
-    found = sweep(tmp_path, setup)
+    found = sweep(tmp_path, setup, load)
     vdd = typical().vdd
 
     # clock to Q with SI long settled, against the table
@@ -301,3 +308,88 @@ def test_si_setup_and_clock_to_q_second_simulation(tmp_path):
     print(f"setup of SI rising: characterised {setup / NS:.4f} ns, sweep {least / NS:.4f} ns")
     assert least > found[0][0], "the sweep's first lead already passes, so it does not bracket the setup"
     assert abs(setup - least) <= SWEEP_STEP + 0.02 * NS
+
+
+# second simulation of the latch's checks against HCLR_N, which signoff does not simulate
+
+def latch_sweep(folder, deck, prefix, centre, extra, load):
+    """Run one of the latch's sweep decks about centre (s) with load (pF); return each run's (offset, times,
+    HCLR_N, HIT, Q)."""
+    netlist = built(ROOT / "build" / "extracted" / f"{LATCH}.spice", "extract")
+    params = {"data": f"{SLEW}n", "clock": f"{SLEW}n", "load": f"{load}p", "centre": f"{centre:.6e}",
+              "count": SWEEP_COUNT, "spacing": f"{SWEEP_STEP:.6e}"}
+    output = run_case(folder, prefix, CASES / deck, netlist, params)
+    assert "error" not in output.lower(), f"ngspice reported an error: {output[-400:]}"
+    points = re.findall(r"^point (\d+) (\S+)$", output, re.MULTILINE)
+    assert len(points) == SWEEP_COUNT + extra, f"ngspice ran {len(points)} points"
+    found = []
+    for index, offset in points:
+        data = np.loadtxt(folder / f"{prefix}{index}.txt", skiprows=1)
+        found.append((float(offset), data[:, 0], data[:, 1], data[:, 3], data[:, 5]))
+    return found
+
+
+def latch_check(data, kind, edge):
+    entry = next(item for item in data["checks"] if item["pin"] == "HIT" and item["type"] == kind)
+    assert entry["related"] == "HCLR_N"
+    return entry[edge][CENTRE][CENTRE] * NS
+
+
+def test_latch_hit_low_before_clear_ends_second_simulation(tmp_path):
+    data = results(LATCH)
+    lead = latch_check(data, "non_seq_setup_rising", "fall")
+    vdd = typical().vdd
+    passing = []
+    for offset, times, clear, hit, stored in latch_sweep(tmp_path, "clear_fall_sweep.sp", "clear_fall", lead, 0,
+                                                                     data["loads"][MIDDLE]):
+        release = first_crossing(times, clear, vdd / 2, 2.5e-9)
+        peak = float(stored[times >= release].max())
+        print(f"  HIT falls {offset / NS:+.4f} ns before HCLR_N rises: Q peaks at {peak:.3f} V")
+        if peak <= 0.1 * vdd:
+            passing.append(offset)
+    assert passing, "no lead in the sweep kept the latch clear"
+    least = min(passing)
+    print(f"HIT low before HCLR_N rises: characterised {lead / NS:+.4f} ns, sweep {least / NS:+.4f} ns")
+    assert least > lead - SWEEP_COUNT / 2 * SWEEP_STEP, "the sweep's first lead already passes"
+    assert abs(lead - least) <= SWEEP_STEP + 0.02 * NS
+
+
+def test_latch_hit_rise_after_clear_second_simulation(tmp_path):
+    data = results(LATCH)
+    lag = latch_check(data, "non_seq_hold_rising", "rise")
+    vdd = typical().vdd
+    runs = latch_sweep(tmp_path, "clear_rise_sweep.sp", "clear_rise", lag, 1, data["loads"][MIDDLE])
+
+    # delay from HIT with the clear long ended
+    *sweep, (_, times, clear, hit, stored) = runs
+    start = first_crossing(times, hit, vdd / 2, 0.0)
+    reference = first_crossing(times, stored, vdd / 2, start) - start
+    print(f"HIT to Q with HCLR_N high for 2 ns: {reference / NS:.4f} ns")
+    passing = []
+    for offset, times, clear, hit, stored in sweep:
+        start = first_crossing(times, hit, vdd / 2, 0.0)
+        crossed = first_crossing(times, stored, vdd / 2, start)
+        delay = None if crossed is None else crossed - start
+        shown = "none" if delay is None else f"{delay / NS:.4f} ns"
+        print(f"  HIT rises {offset / NS:+.4f} ns after HCLR_N: HIT to Q {shown}")
+        if delay is not None and delay <= (1 + PUSHOUT) * reference and stored[-1] > 0.9 * vdd:
+            passing.append(offset)
+    assert passing, "no delay in the sweep set the latch within the pushout"
+    least = min(passing)
+    print(f"HIT rise after HCLR_N rises: characterised {lag / NS:+.4f} ns, sweep {least / NS:+.4f} ns")
+    assert least > lag - SWEEP_COUNT / 2 * SWEEP_STEP, "the sweep's first delay already passes"
+    assert abs(lag - least) <= SWEEP_STEP + 0.02 * NS
+
+
+def test_garbled_netlist_fails_the_cell(tmp_path):
+    netlist = built(ROOT / "build" / "extracted" / f"{LATCH}.spice", "extract").read_text()
+    folder = tmp_path / "extracted"
+    folder.mkdir()
+    (folder / f"{LATCH}.spice").write_text(netlist.replace(".ends", "XBAD Q HIT VSS VSS no_such_model w=1u l=0.13u\n.ends", 1))
+    result = subprocess.run([sys.executable, "-m", "opwor.char", LATCH, "--corner", "tt", "--workers", "2",
+                             "--extracted", str(folder), "--out", str(tmp_path / "char")],
+                            cwd=ROOT, capture_output=True, text=True, timeout=300)
+    print(result.stdout[-400:] + result.stderr[-400:])
+    assert result.returncode != 0
+    assert "char: opwor_hit_latch_1 at tt:" in result.stderr + result.stdout
+    assert not (tmp_path / "char" / "tt" / f"{LATCH}.json").exists(), "a failed cell must leave no result"

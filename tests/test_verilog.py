@@ -241,3 +241,30 @@ def test_failed_run_removes_old_view(tmp_path):
     refused(out, "opwor_domino_or8_1", lib=lib, words=[verilog.SLOW, "values row 2"])
     assert not (out / "opwor_domino_or8_1.v").exists()
     assert not list(out.iterdir())
+
+
+def test_check_lines_pair_and_clamp():
+    check_lines = verilog.check_lines
+    found = check_lines({
+        ("hold", "posedge T", "posedge CK"): -0.05,
+        ("setup", "posedge T", "posedge CK"): 0.2,
+        ("recovery", "posedge RST_N", "posedge CK"): 0.12,
+        ("removal", "posedge RST_N", "posedge CK"): -0.03,
+        ("non_seq_setup", "negedge HIT", "posedge HCLR_N"): -0.066,
+        ("non_seq_hold", "posedge HIT", "posedge HCLR_N"): 0.562,
+        ("width", "negedge HCLR_N", None): 0.46,
+    })
+    print("\n".join(found))
+    assert "$setuphold(posedge CK, posedge T, 0.200, -0.050);" in found
+    assert "$recrem(posedge RST_N, posedge CK, 0.120, -0.030);" in found
+    assert found.index("// Liberty gives -0.066 ns, clamped to 0") + 1 == \
+        found.index("$setup(negedge HIT, posedge HCLR_N, 0.000);")
+    assert "$hold(posedge HCLR_N, posedge HIT, 0.562);" in found
+    assert "$width(negedge HCLR_N, 0.460);" in found
+    assert len(found) == 6
+
+
+def test_check_lines_lone_setup_stays_setup():
+    check_lines = verilog.check_lines
+    found = check_lines({("setup", "negedge A0", "posedge PCLK"): 0.0})
+    assert found == ["$setup(negedge A0, posedge PCLK, 0.000);"]

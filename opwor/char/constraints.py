@@ -2,7 +2,7 @@
 
 from opwor.char import units
 from opwor.char.characterise import (
-    NS, PF, PRECHARGE, NOMINAL_SLEW, RUNS_PER_JOB, jobs_for, make_run, ramp, run_all, time_step,
+    NS, PF, PRECHARGE, NOMINAL_SLEW, jobs_for, make_run, ramp, run_all, time_step,
 )
 from opwor.char.measure import MeasureError
 from opwor.char.waveform import WaveformError, crossing
@@ -159,9 +159,9 @@ def judge_recharged(wave, cell, vdd, rise_start, stop):
 
 
 def per_job(context, runs):
-    """Runs for each deck, so that a batch of bisection steps keeps every worker busy."""
-    workers = getattr(context.pool, "workers", 1)
-    return max(1, min(RUNS_PER_JOB, -(-len(runs) // workers)))
+    """Runs for each deck of a bisection step: one, because the runs of a step differ up to five times in
+    length (their time step follows the fastest slew), and the pool balances single runs across its workers."""
+    return 1
 
 
 class Searches:

@@ -5,23 +5,31 @@ from dataclasses import dataclass
 from opwor.char import logic, measure, units
 from opwor.char.cell import STATE
 from opwor.char.characterise import (
-    NOMINAL_SLEW, NS, PF, PJ, SETTLE_PER_FARAD, PinPlan, SCREENED_KEPT, jobs_for, make_run, ramp, run_all, settle,
-    time_step,
+    NOMINAL_SLEW, NS, PF, PJ, SETTLE_PER_FARAD, LeakagePlan, PinPlan, SCREENED_KEPT, jobs_for, make_run, ramp,
+    run_all, settle, time_step,
 )
 from opwor.char.constraints import Bisection, Searches, per_job
 from opwor.char.measure import Edge, MeasureError
 from opwor.char.waveform import WaveformError, crossing
 
-# Every run starts with the clear asserted, so the state is known, then loads the state it needs.
-RELEASE = 0.3e-9
-PREP = 0.8e-9
-PREP_WIDTH = 0.5e-9
-SIDE = 1.7e-9
-EVENT = 2.5e-9
+# Every run starts with the clear asserted, so the state is known, then loads the state it needs. The load's
+# data leads its clock pulse by 0.8 ns and the pulse lasts 0.6 ns, both well past the slow corner's setup and
+# clock width, and the side state leads the measured edge by 0.6 ns, for the data to settle in the master.
+RELEASE = 0.2e-9
+PREP = 1.0e-9
+PREP_WIDTH = 0.6e-9
+SIDE = 2.0e-9
+EVENT = 2.6e-9
 
 def later(load):
-    """Extra time for the outputs to settle on a load before the side state and the measured edge, in s."""
+    """Extra time for the outputs to settle on a load after the state is loaded and again after the side state,
+    in s."""
     return SETTLE_PER_FARAD * load
+
+
+def event_time(load):
+    """Time of the measured edge: both settling times after the start of EVENT's."""
+    return EVENT + 2 * later(load)
 
 
 # Pass criterion of every setup, hold, recovery and removal search: the output takes the right value
@@ -30,7 +38,7 @@ PUSHOUT = 0.10
 
 # Share of the supply that judges a settled output, and the time watched after the judged edge.
 SETTLED_SHARE = 0.1
-WATCH = 2.0e-9
+WATCH = 1.5e-9
 
 
 @dataclass
@@ -155,7 +163,37 @@ def events(cell, machine, related, output):
                               machine.output(output, after, following), kind)
                 event.state, event.following = state, following
                 found.append(event)
-    return found
+    return distinct(machine, found, output)
+
+
+def distinct(machine, found, output):
+    """The events with every pin set low that changes neither the states, nor the output, nor whether the state can
+    be reached, so that side states that differ only in such pins are simulated once. A clear or preset pin is
+    kept, because it acts on the storage itself."""
+    kept = []
+    controls = set(machine.clear.names) | (set(machine.preset.names) if machine.preset else set())
+    for event in found:
+        before, after = dict(event.before), dict(event.after)
+        for name in before:
+            if name == event.related or name in controls or not before[name]:
+                continue
+            low_before, low_after = {**before, name: 0}, {**after, name: 0}
+            if machine.hold(low_before, event.state) != event.state:
+                continue
+            if machine.sequence(event.state, low_before)[1] != event.state:
+                continue
+            if machine.step(low_before, low_after, event.state) != event.following:
+                continue
+            if machine.output(output, low_before, event.state) != event.start or \
+                    machine.output(output, low_after, event.following) != event.end:
+                continue
+            before, after = low_before, low_after
+        if any(item.before == before and item.state == event.state for item in kept):
+            continue
+        copy = Event(event.related, before, after, event.start, event.end, event.kind)
+        copy.state, copy.following = event.state, event.following
+        kept.append(copy)
+    return kept
 
 
 def timeline(machine, event, load):
@@ -228,7 +266,7 @@ class SequentialArcPlan:
     def build(self, index, slew, load, key):
         event = self.events[index]
         shapes = timeline(self.machine, event, load)
-        start = EVENT + later(load)
+        start = event_time(load)
         move(shapes, self.related, start, slew, event.after[self.related])
         stop = start + ramp(slew) + settle(load)
         edge = Edge(self.related, event.rising, start, stop, self.output, bool(event.end))
@@ -375,7 +413,7 @@ class SequentialPinPlan(PinPlan):
         shapes.setdefault(self.pin, [(0.0, 0)])
         if shapes[self.pin][-1][1] != 0:
             raise MeasureError(f"{cell.name}: {self.pin} is not low in its quiet state")
-        start = EVENT + later(load)
+        start = event_time(load)
         move(shapes, self.pin, start, slew, 1)
         fall = start + ramp(slew) + width
         move(shapes, self.pin, fall, slew, 0)
@@ -441,7 +479,7 @@ class Checks:
         self.slews = [value * NS for value in cell.constraint_slews]
         self.centre = len(self.slews) // 2
         self.load = cell.loads[len(cell.loads) // 2] * PF
-        self.event_at = EVENT + later(self.load)
+        self.event_at = event_time(self.load)
         outputs = [name for name, function in cell.outputs.items() if function.text.strip() == STATE]
         if len(outputs) != 1:
             raise MeasureError(f"{cell.name}: the checks need exactly one output that is the state {STATE}")
@@ -519,6 +557,17 @@ class Checks:
                 old = machine.next_state({**before, STATE: state})
                 new = machine.next_state({**after, STATE: state})
                 if old == new:
+                    continue
+
+                # Pins that change neither stored value are set low, so each search runs once.
+                for name in others:
+                    flipped = {name: 1 - before[name]}
+                    if machine.clear({**before, **flipped}) or machine.clear({**after, **flipped}):
+                        continue
+                    if machine.next_state({**before, **flipped, STATE: state}) == old and \
+                            machine.next_state({**after, **flipped, STATE: state}) == new:
+                        before, after = {**before, name: 0}, {**after, name: 0}
+                if any(item.before == before and item.state == state for item in found):
                     continue
                 event = Event(pin, before, after, state, new, "data" if old == state else "stay")
                 event.state = state
@@ -730,7 +779,7 @@ class Checks:
                     if edge == "fall_after_change":
                         return self.low_clock_run(event, inputs, slew, value, name)
                     return self.width_run(event, inputs, pin, slew, value, name, target)
-                items.append((key, 0.05 * self.base, 4 * self.base + 2 * ramp(slew), build))
+                items.append((key, 0.0, 2 * self.base + 2 * ramp(slew), build))
                 meta[key] = (pin, "fall" if edge == "fall_after_change" else edge, column)
         results = yield ("search", items)
         found = {}
@@ -891,23 +940,21 @@ def characterise_sequential(context, result):
     return result
 
 
-class SequentialLeakagePlan:
+class SequentialLeakagePlan(LeakagePlan):
     """Supply current in every input state and every stored state that the inputs allow."""
 
     def __init__(self, context, machine):
-        from opwor.char.characterise import LeakagePlan
-        self.inner = LeakagePlan.__new__(LeakagePlan)
-        self.inner.context = context
+        self.context = context
         cell = context.cell
         names, outputs = cell.used, list(cell.outputs)
-        states = []
+        self.states = []
         for inputs in logic.states(names):
             for state in (0, 1):
                 if machine.hold(inputs, state) != state:
                     continue
                 values = {output: machine.output(output, inputs, state) for output in outputs}
-                states.append({
-                    "index": len(states),
+                self.states.append({
+                    "index": len(self.states),
                     "levels": {name: inputs[name] * context.vdd for name in names},
                     "guesses": {output: values[output] * context.vdd for output in outputs},
                     "when": logic.when({**inputs, **values}, names + outputs),
@@ -915,20 +962,5 @@ class SequentialLeakagePlan:
                               for node, level in cell.storage.get("nodes", {}).items()},
                     "check": True,
                 })
-        self.inner.states = states
-        self.inner.nodes = list(cell.storage.get("nodes", {}))
-        self.inner.results = {}
-
-    @property
-    def results(self):
-        return self.inner.results
-
-    @results.setter
-    def results(self, value):
-        self.inner.results = value
-
-    def jobs(self):
-        return self.inner.jobs()
-
-    def table(self):
-        return self.inner.table()
+        self.nodes = list(cell.storage.get("nodes", {}))
+        self.results = {}

@@ -293,7 +293,9 @@ def check_lines(checks):
         if check in PAIRS and (PAIRS[check][0], data, reference) in checks:
             other = checks[(PAIRS[check][0], data, reference)]
             done.add((PAIRS[check][0], data, reference))
-            lines.append(f"{PAIRS[check][1]}({reference}, {data}, {number(value)}, {number(other)});")
+            # $setuphold takes the clock first, $recrem the asynchronous control
+            first, second = (reference, data) if check == "setup" else (data, reference)
+            lines.append(f"{PAIRS[check][1]}({first}, {second}, {number(value)}, {number(other)});")
             continue
         if any(check == pair[0] and (first, data, reference) in checks for first, pair in PAIRS.items()):
             continue

@@ -1,8 +1,12 @@
 # Column block constraints with PCLK held high instead of clocked
-create_clock -name event -period 10.0
+create_clock -name event -period 10.0 -waveform {0.0 5.0}
+create_clock -name ck -period 10.0 -waveform {2.5 7.5} [get_ports CK]
 set_input_delay 0.0 -clock event [get_ports HIT*]
+set_input_delay 1.0 -clock event -clock_fall [get_ports HCLR_N]
+set_input_delay 0.5 -clock ck -clock_fall [get_ports {SI RD RST_N}]
 set_output_delay 0.0 -clock event [get_ports ANY_N]
+set_output_delay 0.0 -clock ck [get_ports SO]
 set_input_transition 0.1 [all_inputs]
-set_load 0.02 [get_ports ANY_N]
+set_load 0.02 [get_ports {ANY_N SO}]
 set_case_analysis 1 [get_ports PCLK]
 set_case_analysis 0 [get_ports EN_N]
