@@ -1,25 +1,32 @@
 Column block
 ============
 
-The column block shows that the slices place and route in a real block. Its netlist, ``blocks/column_block.v``, is a two-level fast-OR of 64 hits. Eight ``opwor_domino_or8_1`` take HIT0 to HIT63, and one ``opwor_pseudo_nor8_1`` takes their outputs ``any0`` to ``any7`` and drives the block output ANY_N low while any hit is high. Every bus is a port of the block, so no bus floats. The tap slices are not in the netlist, because the flow places them.
+The column block shows that the slices place and route in a real block. Its netlist, ``blocks/column_block.v``, is a column periphery of 64 hits. Eight ``opwor_domino_or8_1`` (``u_or0`` to ``u_or7``) take HIT0 to HIT63, one for each column of eight hits, and one ``opwor_pseudo_nor8_1`` takes their outputs ``any0`` to ``any7`` and drives the block output ANY_N low while any hit is high. Each column's output also sets a column-end ``opwor_hit_latch_1`` (``u_lat0`` to ``u_lat7``), which HCLR_N clears. A ninth domino OR, ``u_event``, raises ``event_any`` while any latch is set and PCLK is high, and a chain of four ``opwor_count_bit_1`` (``u_cnt0`` to ``u_cnt3``) counts one event on each rising edge of CK with ``event_any`` high. With RD high the chain shifts instead, from SI through the four bits to SO. Every bus is a port of the block, so no bus floats. The tap slices are not in the netlist, because the flow places them.
 
 ==============================  =========  =================================================
 Port                            Direction  Meaning
 ==============================  =========  =================================================
 HIT0 to HIT63                   input      Hits, rising only while PCLK is high
 PCLK                            input      Domino clock, low precharges and high evaluates
-CK, RD, HCLR_N, RST_N           input      Buses of the sequential slices, passed through
+CK                              input      Counter clock, counts or shifts on its rising edge
+RD                              input      Read-out mode, high shifts the counter chain
+HCLR_N                          input      Clear of the column-end hit latches, active low
+RST_N                           input      Reset of the counter, active low
 EN_N                            input      Enable of the pseudo-NMOS NOR, active low
+SI                              input      Shift input of the counter chain
 ANY_N                           output     Low while any hit is high and PCLK is high
+SO                              output     Last bit of the counter chain
 VDD, VSS                        inout      Supply, on Metal5 at both sides
 ==============================  =========  =================================================
+
+The block runs the event cycle of the design review page (section Event cycle of the column block). Its constraints, ``blocks/column_block.sdc``, describe one cycle of 10 ns. PCLK is high from 0 ns to 5 ns, the hits arrive against a virtual clock ``event`` in phase with PCLK, CK rises at 2.5 ns, and HCLR_N is timed from the fall of PCLK. SI, RD and RST_N are timed against the fall of CK, and SO against its rise.
 
 Floorplan
 ---------
 
-The block has 3 rows of 7 ``opwor_slice`` sites, alternating R0 and MX, so neighbouring rows share a rail. The core's lower left corner lies at (4.80 um, 6.72 um), on the kit's Metal2 track grid, and every site is 13.44 um wide, so every bus centre of every placed slice lies on a Metal2 track (pitch 0.48 um, offset 0). The routing tracks come from the kit's technology LEF (``make_tracks`` without arguments), never from the platform's ``make_tracks.tcl``, which gives Metal2 a 0.42 um pitch.
+The block has 6 rows of 10 ``opwor_slice`` sites, alternating R0 and MX, so neighbouring rows share a rail. Three rows of the double-height site ``opwor_slice2`` overlap them, each from an R0 row up over the MX row above it, where a double-height slice finds VSS, VDD and VSS. The script makes these rows only after the supply grid, because ``pdngen`` draws a followpin on both edges of every row, and a double-height row's top edge would get VDD where the MX row below it needs VSS. The core's lower left corner lies at (4.80 um, 6.72 um), on the kit's Metal2 track grid, and every site is 13.44 um wide, so every bus centre of every placed slice lies on a Metal2 track (pitch 0.48 um, offset 0). The routing tracks come from the kit's technology LEF (``make_tracks`` without arguments), never from the platform's ``make_tracks.tcl``, which gives Metal2 a 0.42 um pitch.
 
-``opwor_tap_1`` fills sites 0, 3 and 6 of every row, so the taps stand at both ends of every row and form columns. A logic slice then always touches a tap, and no point of it lies more than 13.44 um from one, inside the 20 um of rules LU.a and LU.b. OpenROAD's ``tapcell`` is not used, because it staggers the taps of R0 and MX rows. Global and detailed placement put the nine logic slices into the other twelve sites, so three sites stay empty. Global placement is timing-driven under the block's constraints. Its timing-driven iterations size buffers virtually and always revert them, and because the library has no buffer yet, the kit's ``sg13g2_stdcell`` LEF and typical Liberty are read for that estimate only. The check ``cells`` below fails if any kit cell stays in the block.
+``opwor_tap_1`` fills sites 0, 3, 6 and 9 of every row, so the taps stand at both ends of every row and form columns. A logic slice then always touches a tap, and no point of it lies more than 13.44 um from one, inside the 20 um of rules LU.a and LU.b. OpenROAD's ``tapcell`` is not used, because it staggers the taps of R0 and MX rows. Global and detailed placement put the 18 single-height logic slices and the four counter bits into the other 36 sites. Global placement is timing-driven under the block's constraints. Its timing-driven iterations size buffers virtually and always revert them, and because the library has no buffer yet, the kit's ``sg13g2_stdcell`` LEF and typical Liberty are read for that estimate only. The check ``cells`` below fails if any kit cell stays in the block.
 
 The supply grid has three parts:
 

@@ -83,7 +83,7 @@ What is measured
 Sequential cells
 ----------------
 
-Every run of a flip-flop or a latch starts with its clear asserted, so the stored state is known, and then loads the state that the run needs. A flip-flop is loaded by one clock pulse with a data state that stores a 1, and a latch by a pulse of its preset. The side state is applied 1.7 ns into the run, and the measured edge comes 0.8 ns later. Both move later by 30 ps for each femtofarad of load, so that a heavily loaded output has settled before its edge.
+Every run of a flip-flop or a latch starts with its clear asserted, so the stored state is known, and then loads the state that the run needs. A flip-flop is loaded by one clock pulse with a data state that stores a 1, and a latch by a pulse of its preset. The side state is applied 2.0 ns into the run, and the measured edge comes 0.6 ns later. The side state moves later by 30 ps for each femtofarad of load, and the measured edge by 60 ps, so that a heavily loaded output has settled after the load of the state and again after the side state.
 
 The side states of an arc are found from the ``[state]`` table and the output functions. They are every stable input state and stored state, reachable from the clear in this way, in which the related pin's edge moves the output. A clock edge gives a ``rising_edge`` arc, a clear gives a ``clear`` arc, a preset gives a ``preset`` arc, and an edge that leaves the state alone gives a ``combinational`` arc (T to TO of the counter bit). The end of a latch's clear with its preset still asserted sets the latch again. That is a violation of the latch's check against its clear, so it gets no arc. Where an output edge has more than two side states, each is simulated once at the middle of the table and the two slowest are kept, as for the other cells.
 
@@ -92,7 +92,7 @@ Each constraint is a bisection of at most 6 steps in a bracket seeded by the clo
 ==============================  ====================================  ==================================================
 Check                           Liberty                               How it is found
 ==============================  ====================================  ==================================================
-Setup and hold of a data pin    ``setup_rising``, ``hold_rising``     Every side state in which the pin's edge changes what the next clock edge stores is searched at the centre of the 3 by 3 table, and the largest value's side state fills the table
+Setup and hold of a data pin    ``setup_rising``, ``hold_rising``     Every side state in which the pin's edge changes what the next clock edge stores is searched at the centre of the 3 by 3 table, and the largest value's side state fills the table. Side states that differ only in pins that change neither stored value are searched once
 Recovery and removal            ``recovery_rising``,                  The clear ends before or after the clock edge, with a 1 waiting at the data inputs
                                 ``removal_rising``
 Clock high and low widths       ``min_pulse_width``                   A high pulse stores a 1. A low pulse follows a change of the data while the clock is high
@@ -205,7 +205,8 @@ Test file                              What it checks
 ``tests/test_char_constraints.py``     The bisection, and each clock check against a separate ngspice run at one point and 30% short of it
 ``tests/test_char_ratioed.py``         The pseudo-NMOS NOR's static power in two states against an operating point, and its A0 to Y energies against a second transient whose static power comes from operating points
 ``tests/test_proof.py``                The threshold search, the choice of the highest low level and the worst static current, the bench output checks, the finder of the driven NMOS, and the bench's threshold against a second ngspice measure of the same device
-``tests/test_verilog.py``              The Liberty reader and the Verilog writer
+``tests/test_char_sequential.py``      The storage model of both sequential slices and the side states it finds, the bisection ending on a threshold just past its last step, the worst side state picked in both orders, the pass judges, a missing output vector, a garbled waveform, a leakage state that settles in the wrong state and a garbled netlist failing the cell, the setup of SI and clock to Q against one ngspice sweep of the data arrival, and the latch's two checks against HCLR_N against sweeps of their own
+``tests/test_verilog.py``              The Liberty reader and the Verilog writer, with the pairing of setup and hold into ``$setuphold`` and of recovery and removal into ``$recrem``
 =====================================  ===================================================================================
 
 One case in ``tests/test_char_checks.py`` fails and is kept as a listed miss: it bounds A0's capacitance by three times its wiring, which is below the gate's own oxide capacitance, so the bound was wrong and the measured value is not.

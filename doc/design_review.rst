@@ -19,7 +19,7 @@ Findings that shaped the plan
      - Once rails, ties and bus tracks take their share, the comparator (about 139 um2 with XOR gates of kit size, 93 um2 with pass-gate XOR gates) and the counter bit with driver (about 109 um2) need more than the 101.6 um2 of one slice.
      - Blocks the mission
      - A second site, ``opwor_slice2``, is 15.12 um tall. Both cells are double height and are floorplanned before their issue starts.
-     - Not yet covered. The floorplan of each double-height slice, then its drc and lvs in signoff.
+     - For the counter bit, which also needed two rows: its floorplan in the slices guide, and its drc, lvs and abutment in ``signoff run signoff/opwor.toml`` (section Review of the double-height counter bit below). The comparator and the counter bit with driver are not floorplanned yet.
    * - 2
      - Delay tables of 7 by 7, constraint tables of 4 by 4 and an 8-step bisection come to about 7,200 transients for each corner. Two corners then take about 120 core-minutes, far past 60 minutes on 2 cores.
      - Breaks the CI limit
@@ -49,7 +49,7 @@ Findings that shaped the plan
      - The hit latches and the counters shared RST_N, so each clear of the hits also wiped every count and the block could not count events.
      - Breaks the block's function
      - The hit latches have their own clear on the HCLR_N bus.
-     - Not yet covered. The column-periphery bench that counts three events between clears (see also case 3 below).
+     - In part. ``opwor_hit_latch_1`` has its clear on HCLR_N and ``opwor_count_bit_1`` its reset on RST_N, and each passes the other bus through. The lvs check of ``signoff run signoff/opwor.toml`` matches both against their schematics, the logic check finds the latch cleared by HCLR_N and the counter bit by RST_N, and the routed block ties both buses to every slice as separate nets. The column-periphery bench that counts three events between clears is not written yet (``plan:bench:column_event``, and case 3 below).
    * - 8
      - A bench can probe only labelled nets under a layout fault. X and RATIO had no label, so the keeper and pull-up faults crashed their benches, and a crash does not count as a catch.
      - Breaks the fault checks

@@ -271,7 +271,7 @@ Timing checks of the sequential slices
 The characteriser finds every constraint of ``opwor_hit_latch_1`` and ``opwor_count_bit_1`` by a bisection, and judges each trial in the same way:
 
 * A setup, hold or recovery passes when the stored output (Q) reaches its new value, ends within 10% of VDD of that rail, and its delay from the clock's 50% point grows by no more than 10% over the delay with the data long settled. The latch's check of a HIT that rises after HCLR_N has risen passes on the same terms, with the delay taken from HIT.
-* A removal passes when Q stays within 10% of VDD of its old rail from the clock edge to the end of the run. So does the latch's check of a HIT that falls before HCLR_N rises, from the rise of HCLR_N on.
+* A removal passes when Q stays within 10% of VDD of its old rail from the clock edge to the end of the run. So does a setup or hold of a data edge that keeps Q where the old data would have changed it (T falling while Q counts, for example), and the latch's check of a HIT that falls before HCLR_N rises, from the rise of HCLR_N on.
 * A minimum pulse width passes when Q ends within 10% of VDD of the rail that the pulse sets it to.
 
 Each Liberty value is the passing end of the last bracket, so it lies at or above the true limit by at most one step of the bisection.

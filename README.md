@@ -9,6 +9,8 @@ The slices drawn so far:
 | `opwor_tap_1` | Substrate and NWell ties, VDD and VSS spines on Metal3, pass-through of rails and buses |
 | `opwor_domino_or8_1` | Footed domino OR of A0 to A7 with keeper, evaluating while PCLK is high. The precharged node is labelled X |
 | `opwor_pseudo_nor8_1` | Pseudo-NMOS NOR of A0 to A7 and EN_N, buffered to full swing. The pull-up is off while EN_N is high. The ratioed node is labelled RATIO |
+| `opwor_hit_latch_1` | Set-reset latch. HIT high sets Q, HCLR_N low clears Q and wins over HIT |
+| `opwor_count_bit_1` | Counter bit, two rows tall. On the rising edge of CK, Q takes SI while RD is high and Q xor T while RD is low. RST_N low clears Q at once. TO = T and Q |
 
 What is not built yet is listed in `signoff/pending`, one row each.
 
