@@ -62,12 +62,13 @@ def test_counter_machine():
                 counts[key] = counts.get(key, 0) + 1
     print(f"{COUNTER} events: {counts}")
 
-    # side states that differ only in pins that change nothing are merged: shift or count for Q
+    # side states that differ only in pins that change nothing are merged: shift or count for Q, and the clock
+    # low or high for the clear and for T
     assert counts[("CK", "Q", "rising_edge", "rise")] == 2
     assert counts[("CK", "Q", "rising_edge", "fall")] == 2
     assert counts[("CK", "TO", "rising_edge", "rise")] == 2
-    assert counts[("RST_N", "Q", "clear", "fall")] == 1
-    assert counts[("T", "TO", "combinational", "rise")] == 1
+    assert counts[("RST_N", "Q", "clear", "fall")] == 2
+    assert counts[("T", "TO", "combinational", "rise")] == 2
     assert not any(key[0] in ("SI", "RD") for key in counts), "SI and RD reach no output without the clock"
 
 

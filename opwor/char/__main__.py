@@ -5,6 +5,7 @@ import json
 import os
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from opwor.char import cell as cell_description
@@ -50,8 +51,8 @@ def main(argv=None):
         for cell in cells:
             (out / name / f"{cell.name}.json").unlink(missing_ok=True)
 
-    total = 0
-    for name in names:
+    # The corners run at once, so that one corner's runs fill the cores that the other's bisections leave idle.
+    def corner_run(name):
         corner = corners[name]
         pool = Pool(out / "run" / name, corner_table.osdi_lines(pdk_root), args.workers)
         models = corner.model_lines(pdk_root)
@@ -73,7 +74,11 @@ def main(argv=None):
             print(f"char: {name} {cell.name}: {result['transients']} transients, "
                   f"{len(result['leakage'])} leakage states, {seconds:.1f} s", flush=True)
         print(f"char: {name}: {pool.count} transients in all", flush=True)
-        total += pool.count
+        return pool.count
+
+    with ThreadPoolExecutor(max_workers=len(names)) as executor:
+        futures = [executor.submit(corner_run, name) for name in names]
+        total = sum(future.result() for future in futures)
     print(f"char: {total} transients over {len(names)} corners", flush=True)
 
 

@@ -1,8 +1,11 @@
 """Clock checks of a precharged cell."""
 
+import threading
+from concurrent.futures import ThreadPoolExecutor
+
 from opwor.char import units
 from opwor.char.characterise import (
-    NS, PF, PRECHARGE, NOMINAL_SLEW, jobs_for, make_run, ramp, run_all, time_step,
+    NS, PF, PRECHARGE, NOMINAL_SLEW, jobs_for, make_run, ramp, time_step,
 )
 from opwor.char.measure import MeasureError
 from opwor.char.waveform import WaveformError, crossing
@@ -165,7 +168,7 @@ def per_job(context, runs):
 
 
 class Searches:
-    """Bisections run side by side, one batch of decks per step."""
+    """Bisections that run side by side, each on its own, so that no step waits for another bisection's run."""
 
     def __init__(self, context, name, vectors):
         self.context, self.name, self.vectors = context, name, vectors
@@ -174,25 +177,26 @@ class Searches:
     def add(self, bisection, build):
         self.items.append((bisection, build))
 
-    def jobs(self):
-        self.runs = []
-        for bisection, build in self.items:
+    def search(self, bisection, build):
+        """Run one bisection to its end, one deck for each run."""
+        pool = self.context.pool
+        while not bisection.done:
+            outcomes = []
             for value in bisection.values():
                 run = build(value, f"{bisection.key} at {value:.6e}")
-                run.bisection, run.value = bisection, value
-                self.runs.append(run)
-        return jobs_for(self.context, self.name, self.runs, self.vectors, per_job(self.context, self.runs)) \
-            if self.runs else []
+                job, = jobs_for(self.context, self.name, [run], self.vectors, 1)
+                wave = pool.run(job)[run.key]
+                with self.lock:
+                    pool.count += job.transients
+                outcomes.append((value, run.judge(wave)))
+            bisection.record(outcomes)
 
     def run(self):
-        while any(not bisection.done for bisection, _ in self.items):
-            run_all(self.context, [self])
-            outcomes = {}
-            for run in self.runs:
-                outcomes.setdefault(id(run.bisection), (run.bisection, []))[1].append(
-                    (run.value, run.judge(self.results[run.key])))
-            for bisection, found in outcomes.values():
-                bisection.record(found)
+        self.lock = threading.Lock()
+        with ThreadPoolExecutor(max_workers=self.context.pool.workers) as executor:
+            futures = [executor.submit(self.search, bisection, build) for bisection, build in self.items]
+            for future in futures:
+                future.result()
 
 
 def characterise_constraints(context, arcs):

@@ -168,10 +168,12 @@ def events(cell, machine, related, output):
 
 def distinct(machine, found, output):
     """The events with every pin set low that changes neither the states, nor the output, nor whether the state can
-    be reached, so that side states that differ only in such pins are simulated once. A clear or preset pin is
-    kept, because it acts on the storage itself."""
+    be reached, so that side states that differ only in such pins are simulated once. A clear, preset or clock pin
+    is kept, because it acts on the storage itself: with the clock high, a clear reaches Q through the master."""
     kept = []
     controls = set(machine.clear.names) | (set(machine.preset.names) if machine.preset else set())
+    if machine.clock:
+        controls.add(machine.clock)
     for event in found:
         before, after = dict(event.before), dict(event.after)
         for name in before:
