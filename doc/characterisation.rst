@@ -52,7 +52,7 @@ Every input port that no function reads is a pass-through bus. It is characteris
 Conventions
 -----------
 
-The conventions are the kit's. Delays run from 50% to 50% of the supply and transitions from 20% to 80%. Every input edge is a straight ramp whose 20% to 80% time is the table's slew, so the full ramp lasts the slew divided by 0.6. Time is in ns, capacitance in pF, energy in pJ and leakage in nW. The maximum time step of every transient is a twentieth of the fastest input slew of that run and at most 5 ps, and it is given to ngspice as the maximum step, never left to the print step. Every deck runs in its own worker folder with one ngspice thread, and as many decks run at once as the machine has cores.
+The conventions are the kit's. Delays run from 50% to 50% of the supply and transitions from 20% to 80%. Every input edge is a straight ramp whose 20% to 80% time is the table's slew, so the full ramp lasts the slew divided by 0.6. Time is in ns, capacitance in pF, energy in pJ and leakage in nW. The maximum time step of every transient is a twentieth of the fastest input slew of that run and at most 5 ps, and it is given to ngspice as the maximum step, never left to the print step. Every deck runs in its own worker folder with one ngspice thread, and each corner runs as many decks at once as the machine has cores. The corners run at the same time, so that one corner's decks fill the cores that the other leaves idle between the steps of its searches. The results do not depend on this order.
 
 A measurement fails, and no result file is written, when ngspice reports an error anywhere in its output, when a waveform file is missing, garbled or ends before its run, when an output is not settled on a rail at the start and end of its window, or when a figure lies outside the range that its unit allows. The range check catches a value in seconds or picoseconds where nanoseconds belong, and in farads or femtofarads where picofarads belong.
 
@@ -87,7 +87,7 @@ Every run of a flip-flop or a latch starts with its clear asserted, so the store
 
 The side states of an arc are found from the ``[state]`` table and the output functions. They are every stable input state and stored state, reachable from the clear in this way, in which the related pin's edge moves the output. A clock edge gives a ``rising_edge`` arc, a clear gives a ``clear`` arc, a preset gives a ``preset`` arc, and an edge that leaves the state alone gives a ``combinational`` arc (T to TO of the counter bit). The end of a latch's clear with its preset still asserted sets the latch again. That is a violation of the latch's check against its clear, so it gets no arc. Where an output edge has more than two side states, each is simulated once at the middle of the table and the two slowest are kept, as for the other cells.
 
-Each constraint is a bisection of at most 6 steps in a bracket seeded by the clock-to-output delay (``rising_edge`` for a flip-flop, ``preset`` for a latch), and each bracket's ends are checked first. What counts as a pass is given in the section Timing checks of the sequential slices of the slices guide. The searches of all checks run side by side, one batch of decks for each bisection step, so every worker stays busy.
+Each constraint is a bisection of at most 6 steps in a bracket seeded by the clock-to-output delay (``rising_edge`` for a flip-flop, ``preset`` for a latch), and each bracket's ends are checked first. What counts as a pass is given in the section Timing checks of the sequential slices of the slices guide. Each bisection runs on its own, one deck for each run, so that no bisection waits for the slowest run of another, and the checks of one cell search side by side.
 
 ==============================  ====================================  ==================================================
 Check                           Liberty                               How it is found
@@ -107,7 +107,7 @@ Leakage of a sequential cell is an operating point in every input state and in e
 
 The setup of a falling input is measured with all data inputs falling together at every point of a 3 by 3 table, and with each input falling alone at the middle point. Both are negative at both corners, so the inputs may fall after the clock rises. Liberty and Verilog carry the setup clamped to 0, because a negative setup in ``$setup`` counts as 0 unless a simulator's negative timing checks are on. The measured values are kept in the result files for the datasheet.
 
-The minimum clock high width and the setup of a rising input depend on the minimum HIT width of ``opwor_hit_latch_1``, which is not drawn yet. They are not measured, and ``signoff/pending`` lists them.
+The domino OR's minimum clock high width and the setup of a rising input depend on the minimum HIT width of ``opwor_hit_latch_1``. The latch and its HIT width now exist, but these two checks of the domino OR are not measured yet, and ``signoff/pending`` lists them.
 
 Verilog
 -------
