@@ -11,11 +11,13 @@ set_input_delay 0.0 -clock event [get_ports HIT*]
 set_input_delay 1.0 -clock pclk -clock_fall [get_ports HCLR_N]
 set_input_delay 0.5 -clock ck -clock_fall [get_ports {SI RD RST_N}]
 set_output_delay 0.0 -clock event [get_ports ANY_N]
-set_output_delay 0.0 -clock ck [get_ports SO]
+set_output_delay 0.0 -clock ck [get_ports {SO CO}]
 
 # drive and load
 set_input_transition 0.1 [all_inputs]
-set_load 0.02 [get_ports {ANY_N SO}]
+set_load 0.02 [get_ports ANY_N]
+set_load 0.02 [get_ports SO]
+set_load 0.02 [get_ports CO]
 
 # keep the ratioed gate enabled
 set_case_analysis 0 [get_ports EN_N]

@@ -11,7 +11,7 @@ module opwor_column_block (
 	HIT56, HIT57, HIT58, HIT59, HIT60, HIT61, HIT62, HIT63,
 	PCLK, CK, RD, HCLR_N, RST_N, EN_N,
 	SI,
-	ANY_N, SO
+	ANY_N, SO, CO
 );
 
 	input HIT0, HIT1, HIT2, HIT3, HIT4, HIT5, HIT6, HIT7;
@@ -24,7 +24,7 @@ module opwor_column_block (
 	input HIT56, HIT57, HIT58, HIT59, HIT60, HIT61, HIT62, HIT63;
 	input PCLK, CK, RD, HCLR_N, RST_N, EN_N;
 	input SI;
-	output ANY_N, SO;
+	output ANY_N, SO, CO;
 
 	wire any0, any1, any2, any3, any4, any5, any6, any7;
 	wire hit0, hit1, hit2, hit3, hit4, hit5, hit6, hit7;
@@ -214,7 +214,7 @@ module opwor_column_block (
 		.PCLK(PCLK), .CK(CK), .RD(RD), .HCLR_N(HCLR_N), .RST_N(RST_N), .EN_N(EN_N)
 	);
 
-	// four-bit event counter, shifted out through SO while RD is high
+	// four-bit event counter with its carry out, shifted out through SO while RD is high
 	opwor_count_bit_1 u_cnt0 (
 		.T(event_any),
 		.SI(SI),
@@ -243,7 +243,7 @@ module opwor_column_block (
 		.T(toggle3),
 		.SI(count2),
 		.Q(SO),
-		.TO(),
+		.TO(CO),
 		.PCLK(PCLK), .CK(CK), .RD(RD), .HCLR_N(HCLR_N), .RST_N(RST_N), .EN_N(EN_N)
 	);
 

@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 BLOCK = ROOT / "build" / "block"
 DESIGN = "opwor_column_block"
 CASES = ROOT / "tests" / "cases" / "block_flow"
-CELLS = ["opwor_tap_1", "opwor_domino_or8_1", "opwor_pseudo_nor8_1"]
+CELLS = ["opwor_tap_1", "opwor_domino_or8_1", "opwor_pseudo_nor8_1", "opwor_hit_latch_1", "opwor_count_bit_1"]
 
 
 def built(name):
@@ -119,7 +119,9 @@ def test_timing_reports_hit_path(block_copy):
 def test_timing_refuses_constant_pclk(block_copy):
     result = timing(block_copy, sdc_case("pclk_constant.sdc"))
     assert result.returncode != 0
-    assert "unconstrained endpoints: u_or" in result.stdout + result.stderr
+    printed = result.stdout + result.stderr
+    assert "72 unconstrained" in printed, "the nine domino ORs' 72 inputs lose their setup checks"
+    assert "unconstrained endpoints: u_event/A0" in printed and " u_or7/A7" in printed
     assert not (block_copy / "path_tt.txt").exists()
 
 
@@ -166,18 +168,18 @@ def stream(tmp_path, gds_dir, def_path):
 def test_stream_merges_every_slice(tmp_path):
     result, out = stream(tmp_path, ROOT / "build" / "gds", built(f"{DESIGN}.def"))
     assert result.returncode == 0
-    assert "3 slices merged" in result.stdout
+    assert "5 slices merged" in result.stdout
     assert out.stat().st_size > 100000
 
 
 def test_stream_refuses_missing_slice(tmp_path):
     gds = tmp_path / "gds"
     gds.mkdir()
-    for cell in CELLS[:2]:
+    for cell in CELLS[:-1]:
         shutil.copy2(ROOT / "build" / "gds" / f"{cell}.gds", gds)
     result, out = stream(tmp_path, gds, built(f"{DESIGN}.def"))
     assert result.returncode == 1
-    assert "opwor_pseudo_nor8_1.gds is missing" in result.stdout + result.stderr
+    assert "opwor_count_bit_1.gds is missing" in result.stdout + result.stderr
     assert not out.exists()
 
 

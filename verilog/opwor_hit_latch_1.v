@@ -24,8 +24,8 @@ module opwor_hit_latch_1 (HIT, Q, PCLK, CK, RD, HCLR_N, RST_N, EN_N);
 		// Liberty gives -0.066 ns, clamped to 0
 		$setup(negedge HIT, posedge HCLR_N, 0.000);
 		$hold(posedge HCLR_N, posedge HIT, 0.562);
-		$width(posedge HIT, 0.396);
-		$width(negedge HCLR_N, 0.460);
+		$width(posedge HIT, 0.350);
+		$width(negedge HCLR_N, 0.466);
 	endspecify
 
 endmodule
