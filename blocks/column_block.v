@@ -27,7 +27,7 @@ module opwor_column_block (
 	output ANY_N, SO, CO;
 
 	wire any0, any1, any2, any3, any4, any5, any6, any7;
-	wire hit0, hit1, hit2, hit3, hit4, hit5, hit6, hit7;
+	wire held0, held1, held2, held3, held4, held5, held6, held7;
 	wire event_any;
 	wire count0, count1, count2;
 	wire toggle1, toggle2, toggle3;
@@ -154,62 +154,62 @@ module opwor_column_block (
 	// column-end hit latches, set by each column's fast-OR and cleared by HCLR_N
 	opwor_hit_latch_1 u_lat0 (
 		.HIT(any0),
-		.Q(hit0),
+		.Q(held0),
 		.PCLK(PCLK), .CK(CK), .RD(RD), .HCLR_N(HCLR_N), .RST_N(RST_N), .EN_N(EN_N)
 	);
 
 	opwor_hit_latch_1 u_lat1 (
 		.HIT(any1),
-		.Q(hit1),
+		.Q(held1),
 		.PCLK(PCLK), .CK(CK), .RD(RD), .HCLR_N(HCLR_N), .RST_N(RST_N), .EN_N(EN_N)
 	);
 
 	opwor_hit_latch_1 u_lat2 (
 		.HIT(any2),
-		.Q(hit2),
+		.Q(held2),
 		.PCLK(PCLK), .CK(CK), .RD(RD), .HCLR_N(HCLR_N), .RST_N(RST_N), .EN_N(EN_N)
 	);
 
 	opwor_hit_latch_1 u_lat3 (
 		.HIT(any3),
-		.Q(hit3),
+		.Q(held3),
 		.PCLK(PCLK), .CK(CK), .RD(RD), .HCLR_N(HCLR_N), .RST_N(RST_N), .EN_N(EN_N)
 	);
 
 	opwor_hit_latch_1 u_lat4 (
 		.HIT(any4),
-		.Q(hit4),
+		.Q(held4),
 		.PCLK(PCLK), .CK(CK), .RD(RD), .HCLR_N(HCLR_N), .RST_N(RST_N), .EN_N(EN_N)
 	);
 
 	opwor_hit_latch_1 u_lat5 (
 		.HIT(any5),
-		.Q(hit5),
+		.Q(held5),
 		.PCLK(PCLK), .CK(CK), .RD(RD), .HCLR_N(HCLR_N), .RST_N(RST_N), .EN_N(EN_N)
 	);
 
 	opwor_hit_latch_1 u_lat6 (
 		.HIT(any6),
-		.Q(hit6),
+		.Q(held6),
 		.PCLK(PCLK), .CK(CK), .RD(RD), .HCLR_N(HCLR_N), .RST_N(RST_N), .EN_N(EN_N)
 	);
 
 	opwor_hit_latch_1 u_lat7 (
 		.HIT(any7),
-		.Q(hit7),
+		.Q(held7),
 		.PCLK(PCLK), .CK(CK), .RD(RD), .HCLR_N(HCLR_N), .RST_N(RST_N), .EN_N(EN_N)
 	);
 
 	// any latched hit, for the counter while PCLK is high
 	opwor_domino_or8_1 u_event (
-		.A0(hit0),
-		.A1(hit1),
-		.A2(hit2),
-		.A3(hit3),
-		.A4(hit4),
-		.A5(hit5),
-		.A6(hit6),
-		.A7(hit7),
+		.A0(held0),
+		.A1(held1),
+		.A2(held2),
+		.A3(held3),
+		.A4(held4),
+		.A5(held5),
+		.A6(held6),
+		.A7(held7),
 		.Y(event_any),
 		.PCLK(PCLK), .CK(CK), .RD(RD), .HCLR_N(HCLR_N), .RST_N(RST_N), .EN_N(EN_N)
 	);

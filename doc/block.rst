@@ -80,7 +80,7 @@ Timing
 
 ``flow/timing.tcl`` extracts the routed wires with the platform's RC rules (``IHP_rcx_patterns.rules``), writes the SPEF, and times the block with OpenSTA on the committed Liberty at tt and ss under ``blocks/column_block.sdc``. The constraints time the hits against a virtual clock, ``event``, with a 100 ps input transition and 20 fF on ANY_N. PCLK is a clock of its own, so the domino ORs' setup checks of their inputs against PCLK are timed too, and EN_N is held low. The hit-to-ANY_N arcs are those that the characteriser measured with PCLK high after a full precharge.
 
-The script sets ``sta_preset_clear_arcs_enabled``, so that the hit latch's set and clear arcs are searched once it joins the block. It fails when any output or any pin of a setup, hold, recovery or removal check has no constrained path, and when no path runs from a HIT input to ANY_N at either corner. ``tests/test_block_flow.py`` shows each failure: PCLK held constant (64 unconstrained domino inputs), ANY_N without an output delay, and the domino ORs' input arcs disabled, which leaves ANY_N constrained only through PCLK.
+The script sets ``sta_preset_clear_arcs_enabled``, so that the hit latches' set and clear arcs are searched, and the paths from a hit through a column-end latch and ``u_event`` to the counter's T input are timed against CK. It fails when any output or any pin of a setup, hold, recovery or removal check has no constrained path, and when no path runs from a HIT input to ANY_N at either corner. ``tests/test_block_flow.py`` shows each failure: PCLK held constant (64 unconstrained domino inputs), ANY_N without an output delay, and the domino ORs' input arcs disabled, which leaves ANY_N constrained only through PCLK.
 
 The platform's rules hold one RC corner, so the ss timing uses the same typical parasitics as tt, not the worst-case wiring that the specification's ss corner names.
 
@@ -89,17 +89,17 @@ The platform's rules hold one RC corner, so the ss timing uses the same typical 
 Figures
 -------
 
-The figures below come from ``make block`` (the steps above), on the committed Liberty of each corner and the SPEF of the routed block, in ``bash .ci/run`` on a clean clone at commit c51203e. The worst path runs through ``u_or2`` and ``u_nor`` at both corners, from HIT20 on input A4 at tt and from HIT16 on input A0 at ss:
+The figures below come from ``python -m opwor.block`` (the steps above) on the committed Liberty of each corner and the SPEF of the routed block, at commit 7abb38b. The timing script found 91 endpoints, all constrained. The worst path from a hit to ANY_N runs through ``u_or3`` and ``u_nor`` at both corners, from HIT30 on input A6:
 
 ==================================  ===========  ===========
 Point of the path                   tt (ns)      ss (ns)
 ==================================  ===========  ===========
 HIT rises at the port               0.0000       0.0000
-``u_or2`` input                     0.0006       0.0006
-``u_or2/Y`` rises                   0.1351       0.1943
-``u_nor/A2``                        0.1371       0.1964
-``u_nor/Y`` falls                   0.2822       0.4377
-ANY_N falls at the port             0.2869       0.4424
+``u_or3`` input                     0.0004       0.0004
+``u_or3/Y`` rises                   0.1413       0.2043
+``u_nor/A3``                        0.1435       0.2065
+``u_nor/Y`` falls                   0.2892       0.4492
+ANY_N falls at the port             0.2947       0.4547
 ==================================  ===========  ===========
 
 The chain in ngspice, at tt, from ``build/block/chain_tt/chain.txt``:
@@ -107,19 +107,19 @@ The chain in ngspice, at tt, from ``build/block/chain_tt/chain.txt``:
 =========================================  ==========
 Figure                                     Value
 =========================================  ==========
-Wire on ``any2`` (lumped)                  14.41 fF
-Wire on ANY_N (lumped)                     14.78 fF
+Wire on ``any3`` (lumped)                  16.59 fF
+Wire on ANY_N (lumped)                     12.52 fF
 Load on ANY_N (SDC)                        20 fF
-HIT20 to ``u_or2/Y``, STA                  0.1351 ns
-HIT20 to ``u_or2/Y``, ngspice              0.1351 ns
-HIT20 to ANY_N falling, STA                0.2869 ns
-HIT20 to ANY_N falling, ngspice            0.2919 ns
-STA over ngspice                           0.983
+HIT30 to ``u_or3/Y``, STA                  0.1413 ns
+HIT30 to ``u_or3/Y``, ngspice              0.1382 ns
+HIT30 to ANY_N falling, STA                0.2947 ns
+HIT30 to ANY_N falling, ngspice            0.2948 ns
+STA over ngspice                           1.000
 =========================================  ==========
 
-STA comes out 1.7% faster than ngspice, well within the 15% that the chain allows, and both see ANY_N fall. The chain leaves out the wires' resistance and grounds the coupling between nets, which the SPEF holds, and it drives the domino OR's input directly, without the HIT20 wire. Each stage takes about half of the path, so a factor of 2 on either stage moves the path by more than 15%. The first stage agrees to the printed 0.1 ps, so the difference comes from the NOR and its load.
+STA and ngspice agree to 0.1 ps on the whole path, well within the 15% that the chain allows, and both see ANY_N fall. The chain leaves out the wires' resistance and grounds the coupling between nets, which the SPEF holds, and it drives the domino OR's input directly, without the HIT30 wire. Each stage takes about half of the path, so a factor of 2 on either stage moves the path by more than 15%.
 
 Area
 ----
 
-The die is 103.68 um by 31.92 um (3,309.5 um2), and its core of 3 rows of 7 sites is 94.08 um by 22.68 um (2,133.7 um2). The margins carry the block pins and, below the core, the six bus trunks. Of the 18 placed slices, 9 are taps (50%), and of the 21 sites, 9 hold taps (43%) and 3 are empty. Taps take this share because the block is small. A row of the same tap pitch holds two logic slices for each tap, so a long row tends to a third of its sites.
+The die is 144.00 um by 54.60 um (7,862.4 um2), and its core of 6 rows of 10 sites is 134.40 um by 45.36 um (6,096.4 um2). The margins carry the block pins and, below the core, the six bus trunks. Of the 46 placed slices, 24 are taps, 18 are single-height logic slices and 4 are double-height counter bits. Of the 60 sites, 24 hold taps, 26 hold logic and 10 are empty. Taps take this share because the block is small. A row of the same tap pitch holds two logic slices for each tap, so a long row tends to a third of its sites.

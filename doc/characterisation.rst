@@ -101,7 +101,7 @@ Latch preset against its clear  ``non_seq_setup_rising``,             The preset
                                 ``non_seq_hold_rising``
 ==============================  ====================================  ==================================================
 
-The latch's two checks against its clear use the non-sequential timing types, because the clear is no clock. OpenSTA reads them as checks between two data pins. It reports them only where both pins have arrival times, as in the column block, whose SDC times HCLR_N.
+The latch's two checks against its clear use the non-sequential timing types, because the clear is no clock. The slices guide says why, and what OpenSTA makes of them.
 
 Leakage of a sequential cell is an operating point in every input state and in each stored state that the inputs allow. The storage nodes start from the levels that ``state.nodes`` gives, and the run fails if an output settles away from the level of its state, because a bistable loop can otherwise settle in the other state.
 

@@ -276,4 +276,4 @@ The characteriser finds every constraint of ``opwor_hit_latch_1`` and ``opwor_co
 
 Each Liberty value is the passing end of the last bracket, so it lies at or above the true limit by at most one step of the bisection.
 
-The latch's check of HIT against the end of the clear is written to Liberty as ``non_seq_setup_rising`` (HIT falling) and ``non_seq_hold_rising`` (HIT rising), with HCLR_N as the related pin. A ``setup_rising`` check would make OpenSTA treat HCLR_N as a clock, and the column block's timing script would then find the check unconstrained. The non-sequential types are checks between two data pins, which OpenSTA times from the arrival times of both. In Verilog the first becomes ``$setup(negedge HIT, posedge HCLR_N, ...)`` and the second ``$hold(posedge HCLR_N, posedge HIT, ...)``.
+The latch's check of HIT against the end of the clear is written to Liberty as ``non_seq_setup_rising`` (HIT falling) and ``non_seq_hold_rising`` (HIT rising), with HCLR_N as the related pin. These are Liberty's checks between two pins of which neither is a clock, which is what HIT and HCLR_N are, whereas ``setup_rising`` and ``recovery_rising`` name a clock as the related pin. OpenSTA reads both without a warning, and ``report_lib_cell`` lists them as a non-sequential setup and hold from HCLR_N to HIT. In the routed column block, however, ``report_checks -to u_lat0/HIT`` finds no path for them under the block's constraints, so the block's timing does not judge this check yet, and ``signoff/pending`` keeps it with the block's event cycle. In Verilog the first becomes ``$setup(negedge HIT, posedge HCLR_N, ...)`` and the second ``$hold(posedge HCLR_N, posedge HIT, ...)``.
