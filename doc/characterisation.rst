@@ -189,10 +189,43 @@ The slowest side state of the PCLK rise is a single high input, and of the PCLK 
 
 Each input's arc has one side state, every other input low. EN_N is slow to raise Y because it turns the pull-up on from off, where an input only releases a pull-down. The 255 states with EN_N low and an input high draw the static current, and the others leakage only.
 
+Sequential results
+~~~~~~~~~~~~~~~~~~
+
+These figures come from ``make`` at commit 7abb38b (the views committed there), on the extracted netlists. Delays are at an input slew of 0.15 ns and each cell's middle load (20 fF for the hit latch, 10 fF for the counter bit), and constraints at 0.15 ns on both pins.
+
+=====================  ===============================  ========  ========
+Cell                   Figure                           tt (ps)   ss (ps)
+=====================  ===============================  ========  ========
+``opwor_count_bit_1``  CK to Q rising                      401.6     615.0
+``opwor_count_bit_1``  CK to Q falling                     405.8     624.3
+``opwor_count_bit_1``  CK to TO rising                     433.1     663.6
+``opwor_count_bit_1``  T to TO rising                      205.9     298.7
+``opwor_count_bit_1``  RST_N to Q falling                  421.5     651.2
+``opwor_count_bit_1``  Setup of T rising                   367.2     585.4
+``opwor_count_bit_1``  Hold of T rising                   -178.1    -274.7
+``opwor_count_bit_1``  Setup of SI rising                  199.8     306.0
+``opwor_count_bit_1``  Setup of RD falling                 263.3     431.5
+``opwor_count_bit_1``  Recovery of RST_N                   158.6     245.0
+``opwor_count_bit_1``  Removal of RST_N                   -108.9    -174.7
+``opwor_count_bit_1``  CK high width                       224.0     297.3
+``opwor_count_bit_1``  CK low width                        224.0     324.4
+``opwor_count_bit_1``  RST_N low width                     183.3     243.3
+``opwor_hit_latch_1``  HIT to Q rising                     197.9     286.5
+``opwor_hit_latch_1``  HCLR_N to Q falling, HIT low        211.1     302.8
+``opwor_hit_latch_1``  HCLR_N to Q falling, HIT high       218.1     312.3
+``opwor_hit_latch_1``  HIT low before HCLR_N rises        -150.2    -207.0
+``opwor_hit_latch_1``  HIT rising after HCLR_N rises         3.6     -15.8
+``opwor_hit_latch_1``  HIT high width                      154.0     218.0
+``opwor_hit_latch_1``  HCLR_N low width                    196.0     251.5
+=====================  ===============================  ========  ========
+
+The counter bit's clock to Q of about 0.40 ns at tt comes from five stages after the clock (two clock inverters, the slave gate, S to QN and QN to Q) and from the 52.9 fF of wiring that the double-height layout adds. Its negative holds mean that the data may change that long before the clock edge without being lost.
+
 Run cost
 --------
 
-One corner takes 1,018 transient analyses (737 for the domino OR, 275 for the pseudo-NMOS NOR, 6 for the tap slice) and 1,024 operating points, within the plan's budget of 3,500 transients for each corner. The wall and core time of the ``characterisation`` stage are printed by ``.ci/run`` and recorded on the CI budget page.
+One corner takes 2,945 transient analyses (737 for the domino OR, 275 for the pseudo-NMOS NOR, 277 for the hit latch, 1,650 for the counter bit, 6 for the tap slice) and 1,077 operating points, within the plan's budget of 3,500 transients for each corner. ``python -m opwor.char`` prints the count of each cell and corner as it goes. The wall and core time of the ``characterisation`` stage are printed by ``.ci/run`` and recorded on the CI budget page.
 
 Tests
 -----
