@@ -517,7 +517,7 @@ def test_cell_good_domino():
 
 
 @pytest.mark.parametrize("name, toml, words", [
-    ("wrong_kind", GOOD_TOML.replace("combinational", "sequential"), ["kind 'sequential'"]),
+    ("wrong_kind", GOOD_TOML.replace("combinational", "dynamic"), ["kind 'dynamic'"]),
     ("output_not_port", GOOD_TOML.replace('Y = "', 'Z = "'), ["output Z is not a port"]),
     ("reads_non_port", GOOD_TOML.replace("!(A&B)", "!(A&Q)"), ["reads Q"]),
     ("reads_supply", GOOD_TOML.replace("!(A&B)", "!(A&VDD)"), ["reads VDD"]),

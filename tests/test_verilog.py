@@ -130,16 +130,11 @@ def test_sequential_checks(tmp_path):
     assert lines == [
         "(posedge CK => (Q : D)) = (0.233, 0.200);",
         "(RST_N => Q) = 0.140;",
-        "$setup(posedge D, posedge CK, 0.081);",
-        "$setup(negedge D, posedge CK, 0.094);",
-        "// Liberty gives -0.012 ns, clamped to 0",
-        "$hold(posedge CK, posedge D, 0.000);",
-        "// Liberty gives -0.022 ns, clamped to 0",
-        "$hold(posedge CK, negedge D, 0.000);",
+        "$setuphold(posedge CK, posedge D, 0.081, -0.012);",
+        "$setuphold(posedge CK, negedge D, 0.094, -0.022);",
         "$width(posedge CK, 0.135);",
         "$width(negedge CK, 0.120);",
-        "$recovery(posedge RST_N, posedge CK, 0.104);",
-        "$removal(posedge RST_N, posedge CK, 0.038);",
+        "$recrem(posedge RST_N, posedge CK, 0.104, 0.038);",
         "$width(negedge RST_N, 0.150);",
     ]
     iverilog(tmp_path / "seq_dff_1.v")

@@ -1,4 +1,4 @@
-kind = "sequential"
+kind = "dynamic"
 slews_ns = [0.02, 0.1]
 loads_pf = [0.001, 0.01]
 
