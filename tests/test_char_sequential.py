@@ -136,7 +136,7 @@ def fake_arc_plan(order):
     plan.context = type("Context", (), {"cell": cell, "log": []})()
     plan.related, plan.output, plan.kind, plan.sense, plan.when = "CK", "Q", "rising_edge", "non_unate", ""
     machine = Machine(cell)
-    plan.events = [event for event in events(cell, machine, "CK", "Q") if event.end][:2]
+    plan.sides = [event for event in events(cell, machine, "CK", "Q") if event.end][:2]
     delays = {0: 0.20 * NS, 1: 0.30 * NS}
 
     def measured():

@@ -242,6 +242,9 @@ def arc_sides(cell, related, output):
 class ArcPlan:
     """One arc: a screen of its side states at the middle point, then full tables."""
 
+    kind = "combinational"
+    when = ""
+
     def __init__(self, context, related, output):
         self.context, self.related, self.output = context, related, output
         cell = context.cell
@@ -271,10 +274,20 @@ class ArcPlan:
         for index, row, column in points:
             key = f"side {index} slew {row} load {column}"
             slew, load = cell.slews[row] * NS, cell.loads[column] * PF
-            self.runs.append(arc_runs(context, self.related, self.output, self.sides[index][0], self.sense,
-                                      slew, load, key))
+            self.runs.append(self.build(index, slew, load, key))
             self.meta[key] = (index, row, column, load)
         return jobs_for(context, self.name, self.runs, self.vectors)
+
+    def build(self, index, slew, load, key):
+        return arc_runs(self.context, self.related, self.output, self.sides[index][0], self.sense, slew, load, key)
+
+    def side_when(self, index):
+        side = self.sides[index][0]
+        return logic.when(side, list(side))
+
+    @property
+    def label(self):
+        return f"{self.related} to {self.output}"
 
     def measured(self):
         for run in self.runs:
@@ -289,8 +302,7 @@ class ArcPlan:
         for index, _, _, edge, values in self.measured():
             found.setdefault(edge, {})[index] = values
         self.chosen = sorted({index for edge in found.values() for index in measure.slowest(edge, SCREENED_KEPT)})
-        self.context.log.append(f"{self.related} to {self.output}: screened {len(self.sides)} side states, "
-                                f"kept {len(self.chosen)}")
+        self.context.log.append(f"{self.label}: screened {len(self.sides)} side states, kept {len(self.chosen)}")
         self.phase = "table"
 
     def arc(self):
@@ -303,7 +315,9 @@ class ArcPlan:
             if best is None or values["delay"] > best[1]["delay"]:
                 table[(row, column)] = (index, values)
 
-        arc = {"pin": self.output, "related": self.related, "sense": self.sense, "type": "combinational"}
+        arc = {"pin": self.output, "related": self.related, "sense": self.sense, "type": self.kind}
+        if self.when:
+            arc["when"] = self.when
         for edge, table in sorted(tables.items()):
             def grid(name, scale):
                 return [[table[(row, column)][1][name] / scale for column in range(len(cell.loads))]
@@ -314,7 +328,7 @@ class ArcPlan:
                 "delay": units.check_table(grid("delay", NS), "time", f"{what} delay"),
                 "transition": units.check_table(grid("transition", NS), "time", f"{what} transition"),
                 "energy": units.check_table(grid("energy", PJ), "energy", f"{what} energy"),
-                "sides": [logic.when(self.sides[index][0], list(self.sides[index][0])) for index in worst],
+                "sides": [self.side_when(index) for index in worst],
             }
         return arc
 

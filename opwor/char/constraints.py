@@ -1,6 +1,5 @@
 """Clock checks of a precharged cell."""
 
-import threading
 from concurrent.futures import ThreadPoolExecutor
 
 from opwor.char import units
@@ -161,12 +160,6 @@ def judge_recharged(wave, cell, vdd, rise_start, stop):
     return True
 
 
-def per_job(context, runs):
-    """Runs for each deck of a bisection step: one, because the runs of a step differ up to five times in
-    length (their time step follows the fastest slew), and the pool balances single runs across its workers."""
-    return 1
-
-
 class Searches:
     """Bisections that run side by side, each on its own, so that no step waits for another bisection's run."""
 
@@ -185,14 +178,10 @@ class Searches:
             for value in bisection.values():
                 run = build(value, f"{bisection.key} at {value:.6e}")
                 job, = jobs_for(self.context, self.name, [run], self.vectors, 1)
-                wave = pool.run(job)[run.key]
-                with self.lock:
-                    pool.count += job.transients
-                outcomes.append((value, run.judge(wave)))
+                outcomes.append((value, run.judge(pool.run(job)[run.key])))
             bisection.record(outcomes)
 
     def run(self):
-        self.lock = threading.Lock()
         with ThreadPoolExecutor(max_workers=self.context.pool.workers) as executor:
             futures = [executor.submit(self.search, bisection, build) for bisection, build in self.items]
             for future in futures:

@@ -5,6 +5,7 @@ import queue
 import re
 import shutil
 import subprocess
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -57,6 +58,7 @@ class Pool:
         self.workers = workers or cores()
         self.folders = queue.Queue()
         self.count = 0
+        self.lock = threading.Lock()
         if self.root.exists():
             shutil.rmtree(self.root)
         for index in range(self.workers):
@@ -66,7 +68,10 @@ class Pool:
             self.folders.put(folder)
 
     def run(self, job):
-        """Run one job: a deck with its runs; returns the folder's result files by run key."""
+        """Run one job: a deck with its runs; returns the folder's result files by run key. Threads may call it
+        at once, and it counts the job's transients."""
+        with self.lock:
+            self.count += job.transients
         folder = self.folders.get()
         try:
             for stale in folder.glob("run*.txt"):
@@ -79,7 +84,6 @@ class Pool:
 
     def map(self, jobs):
         jobs = list(jobs)
-        self.count += sum(job.transients for job in jobs)
         with ThreadPoolExecutor(max_workers=self.workers) as executor:
             return list(executor.map(self.run, jobs))
 

@@ -2,13 +2,13 @@
 
 from dataclasses import dataclass
 
-from opwor.char import logic, measure, units
+from opwor.char import logic, units
 from opwor.char.cell import STATE
 from opwor.char.characterise import (
-    NOMINAL_SLEW, NS, PF, PJ, SETTLE_PER_FARAD, LeakagePlan, PinPlan, SCREENED_KEPT, jobs_for, make_run, ramp,
+    NOMINAL_SLEW, NS, PF, SETTLE_PER_FARAD, ArcPlan, LeakagePlan, PinPlan, SCREENED_KEPT, jobs_for, make_run, ramp,
     run_all, settle, time_step,
 )
-from opwor.char.constraints import Bisection, Searches, per_job
+from opwor.char.constraints import Bisection, Searches
 from opwor.char.measure import Edge, MeasureError
 from opwor.char.waveform import WaveformError, crossing
 
@@ -241,22 +241,20 @@ def pulse_points(shapes, name, start, slew, width):
 
 # arcs
 
-class SequentialArcPlan:
-    """One arc of a sequential cell: its events screened at the middle point, then full tables."""
+class SequentialArcPlan(ArcPlan):
+    """One arc of a sequential cell: its events, each from a loaded state, in place of side states."""
 
-    def __init__(self, context, machine, related, output, kind, events):
+    def __init__(self, context, machine, related, output, kind, events, when=""):
         self.context, self.machine = context, machine
-        self.related, self.output, self.kind = related, output, kind
-        self.events = events
+        self.related, self.output, self.kind, self.when = related, output, kind, when
+        self.sides = events
         self.vectors = [f"v({related.lower()})", f"v({output.lower()})", "i(vvdd)"]
         edges = {}
         for index, event in enumerate(events):
             edges.setdefault("rise" if event.end else "fall", []).append(index)
-        self.edges = edges
         senses = {"positive_unate" if event.rising == bool(event.end) else "negative_unate" for event in events}
         self.sense = senses.pop() if len(senses) == 1 else "non_unate"
         self.chosen = list(range(len(events)))
-        self.when = ""
         self.phase = "screen" if any(len(found) > SCREENED_KEPT for found in edges.values()) else "table"
         self.runs, self.meta, self.results = [], {}, {}
 
@@ -265,8 +263,12 @@ class SequentialArcPlan:
         when = f"-when-{self.when}" if self.when else ""
         return f"{self.related}-{self.output}-{self.kind}{when}-{self.phase}"
 
+    @property
+    def label(self):
+        return f"{self.related} to {self.output} ({self.kind})"
+
     def build(self, index, slew, load, key):
-        event = self.events[index]
+        event = self.sides[index]
         shapes = timeline(self.machine, event, load)
         start = event_time(load)
         move(shapes, self.related, start, slew, event.after[self.related])
@@ -274,63 +276,8 @@ class SequentialArcPlan:
         edge = Edge(self.related, event.rising, start, stop, self.output, bool(event.end))
         return make_run(self.context, key, shapes, load, stop, time_step(slew), [edge])
 
-    def jobs(self):
-        cell = self.context.cell
-        self.runs, self.meta = [], {}
-        if self.phase == "screen":
-            middle = (len(cell.slews) // 2, len(cell.loads) // 2)
-            points = [(index, *middle) for index in range(len(self.events))]
-        else:
-            points = [(index, row, column) for index in self.chosen
-                      for row in range(len(cell.slews)) for column in range(len(cell.loads))]
-        for index, row, column in points:
-            key = f"event {index} slew {row} load {column}"
-            load = cell.loads[column] * PF
-            self.runs.append(self.build(index, cell.slews[row] * NS, load, key))
-            self.meta[key] = (index, row, column, load)
-        return jobs_for(self.context, self.name, self.runs, self.vectors)
-
-    def measured(self):
-        for run in self.runs:
-            index, row, column, load = self.meta[run.key]
-            edge = run.edges[0]
-            what = f"{self.related} to {self.output} ({self.kind}), {run.key}"
-            values = measure.arc(self.results[run.key], edge, self.context.vdd, load, what)
-            yield index, row, column, "rise" if edge.out_rising else "fall", values
-
-    def screen(self):
-        found = {}
-        for index, _, _, edge, values in self.measured():
-            found.setdefault(edge, {})[index] = values
-        self.chosen = sorted({index for edge in found.values() for index in measure.slowest(edge, SCREENED_KEPT)})
-        self.context.log.append(f"{self.related} to {self.output} ({self.kind}): screened {len(self.events)} "
-                                f"side states, kept {len(self.chosen)}")
-        self.phase = "table"
-
-    def arc(self):
-        cell = self.context.cell
-        tables = {}
-        for index, row, column, edge, values in self.measured():
-            table = tables.setdefault(edge, {})
-            best = table.get((row, column))
-            if best is None or values["delay"] > best[1]["delay"]:
-                table[(row, column)] = (index, values)
-        arc = {"pin": self.output, "related": self.related, "sense": self.sense, "type": self.kind}
-        if self.when:
-            arc["when"] = self.when
-        for edge, table in sorted(tables.items()):
-            def grid(name, scale):
-                return [[table[(row, column)][1][name] / scale for column in range(len(cell.loads))]
-                        for row in range(len(cell.slews))]
-            what = f"{self.related} to {self.output} {edge}"
-            worst = sorted({table[point][0] for point in table})
-            arc[edge] = {
-                "delay": units.check_table(grid("delay", NS), "time", f"{what} delay"),
-                "transition": units.check_table(grid("transition", NS), "time", f"{what} transition"),
-                "energy": units.check_table(grid("energy", PJ), "energy", f"{what} energy"),
-                "sides": [self.events[index].when(cell.used) for index in worst],
-            }
-        return arc
+    def side_when(self, index):
+        return self.sides[index].when(self.context.cell.used)
 
 
 def arc_plans(context, machine):
@@ -352,9 +299,7 @@ def arc_plans(context, machine):
                         else f"!{text}"
                 groups.setdefault((event.kind, when), []).append(event)
             for (kind, when), found in groups.items():
-                plan = SequentialArcPlan(context, machine, related, output, kind, found)
-                plan.when = when
-                plans.append(plan)
+                plans.append(SequentialArcPlan(context, machine, related, output, kind, found, when))
     return plans
 
 
@@ -501,6 +446,12 @@ class Checks:
     def run(self, key, shapes, stop, slews):
         return make_run(self.context, key, shapes, self.load, stop, time_step(min(slews)), [])
 
+    def table(self, results, kind, what):
+        """The 3 by 3 table in ns of the searches named "KIND at ROW COLUMN"."""
+        table = [[results[f"{kind} at {row} {column}"] / NS for column in range(len(self.slews))]
+                 for row in range(len(self.slews))]
+        return units.check_table(table, "time", what, clamped=True)
+
     def search(self, name, items):
         """Run bisections side by side; items are (key, low, high, build), build(value, key) gives a judged run."""
         searches = Searches(self.context, name, self.vectors)
@@ -530,7 +481,8 @@ class Checks:
                     done[index] = stop.value
             runs = [run for kind, found in requests.values() if kind == "runs" for run in found]
             if runs:
-                plan = _Plain(jobs_for(self.context, "reference", runs, self.vectors, per_job(self.context, runs)))
+                # one run a deck, so that the pool balances runs of unequal length
+                plan = _Plain(jobs_for(self.context, "reference", runs, self.vectors, 1))
                 run_all(self.context, [plan])
             items = [item for kind, found in requests.values() if kind == "search" for item in found]
             results = self.search("search", items) if items else {}
@@ -734,9 +686,7 @@ class Checks:
         tables = []
         results = yield ("search", items["recovery"] + items["removal"])
         for kind in items:
-            table = [[results[f"{kind} at {row} {column}"] / NS for column in range(len(self.slews))]
-                     for row in range(len(self.slews))]
-            units.check_table(table, "time", f"{kind} of {pin}", clamped=True)
+            table = self.table(results, kind, f"{kind} of {pin}")
             tables.append((pin, kind, "rise" if released else "fall", table, ""))
         return tables
 
@@ -874,9 +824,7 @@ class Checks:
         tables = []
         results = yield ("search", items["non_seq_setup"] + items["non_seq_hold"])
         for kind in items:
-            table = [[results[f"{kind} at {row} {column}"] / NS for column in range(len(self.slews))]
-                     for row in range(len(self.slews))]
-            units.check_table(table, "time", f"{kind} of {preset}", clamped=True)
+            table = self.table(results, kind, f"{kind} of {preset}")
             falls = (kind == "non_seq_setup") == bool(self.preset_level)
             tables.append((preset, kind, "fall" if falls else "rise", table, ""))
         return tables

@@ -280,24 +280,21 @@ def specify(cell, library):
 
 def check_lines(checks):
     """Verilog timing checks from (check, data event, reference event) -> largest value in ns."""
-    lines, done = [], set()
+    partners = {partner: first for first, (partner, _) in PAIRS.items()}
+    lines = []
     for (check, data, reference), value in checks.items():
-        if (check, data, reference) in done:
-            continue
-        done.add((check, data, reference))
         if check == "width":
             lines.append(f"$width({data}, {number(max(value, 0.0))});")
             continue
 
-        # setup with hold, and recovery with removal, on the same edges
+        # setup with hold, and recovery with removal, on the same edges; the second is written with the first
+        if check in partners and (partners[check], data, reference) in checks:
+            continue
         if check in PAIRS and (PAIRS[check][0], data, reference) in checks:
             other = checks[(PAIRS[check][0], data, reference)]
-            done.add((PAIRS[check][0], data, reference))
             # $setuphold takes the clock first, $recrem the asynchronous control
             first, second = (reference, data) if check == "setup" else (data, reference)
             lines.append(f"{PAIRS[check][1]}({first}, {second}, {number(value)}, {number(other)});")
-            continue
-        if any(check == pair[0] and (first, data, reference) in checks for first, pair in PAIRS.items()):
             continue
         if value < 0:
             lines.append(f"// Liberty gives {number(value)} ns, clamped to 0")
