@@ -6,6 +6,29 @@ CI must finish within 60 minutes on a machine that has 8 cores now and may have 
 Measured stages
 ---------------
 
+These figures come from ``bash .ci/run`` on a clean clone of main at commit 286e60e, with HOME unset, on the 8-core machine of this release. The library then held the first five slices, ``opwor_hit_latch_1`` and ``opwor_count_bit_1`` among them, and ``make`` built the routed column block with its latches and counter chain.
+
+================  ========  ========  ==========================================
+Stage             Wall (s)  Core (s)  What it runs
+================  ========  ========  ==========================================
+setup             22.8      12.8      build/venv, with jinja2 and pytest
+layouts           0.5       0.5       ``python -m opwor.layout``, five slices
+lef               3.9       3.4       ``python -m opwor.views.lef`` (Magic)
+extraction        2.7       5.3       ``signoff extract``
+characterisation  2339.6    17773.2   ``python -m opwor.char``, both corners at once
+liberty           0.5       0.4       ``python -m opwor.char.liberty``
+verilog           0.7       0.7       ``python -m opwor.views.verilog``
+block             14.3      15.0      ``python -m opwor.block``
+tests             138.8     150.6     pytest, 581 cases and one listed miss
+signoff           185.7     1019.0    ``signoff run signoff/opwor.toml``
+================  ========  ========  ==========================================
+
+The whole run took 2,712 s of wall time, within 60 minutes on 8 cores but with little to spare. The characterisation ran 2,945 transients for each corner, within the plan's 3,500, of which the counter bit took 1,650 (1,915 s at tt and 1,978 s at ss, the corners running at once). Its 17,773 core-seconds (296 core-minutes) are far past the 30 core-minutes that the plan gives the stage, and on 2 cores they alone would take about 150 minutes, so the plan's 55 minutes on 2 cores is not met. This was not run on 2 cores. ``signoff/pending`` lists it as ``plan:budget:ci_two_cores``. Most of the counter bit's cost lies in its bisections at a 1 ps time step and in the waits for heavily loaded outputs to settle.
+
+Earlier release
+---------------
+
+
 These figures come from ``bash .ci/run`` on a clean clone of main at commit 7d28bde, with HOME unset, on the 8-core machine of this release. The library then held ``opwor_tap_1``, ``opwor_domino_or8_1`` and ``opwor_pseudo_nor8_1``, and ``make`` built the routed column block.
 
 ================  ========  ========  ==========================================
