@@ -46,14 +46,14 @@ made_extract = $(1:%=build/extracted/%.spice) $(made_char) $(made_block)
 made_lef = build/lef/opwor_sites.lef $(1:%=build/lef/%.lef)
 made_gds = $(1:%=build/gds/%.gds) $(call made_lef,$(1)) $(call made_extract,$(1))
 
-.PHONY: all check tools venv gds lef extract char lib verilog block views test signoff pending clean
+.PHONY: all check tools venv gds lef extract char lib verilog block views test signoff pending study clean
 
 all: tools venv gds lef extract char lib verilog block
 
 check: all test signoff pending
 
 # Only gds, lef and extract take CELL. The later targets cover the whole library.
-all check char lib verilog block views test signoff: override CELL := $(CELLS)
+all check char lib verilog block views test signoff study: override CELL := $(CELLS)
 
 # tools that the flow calls
 tools:
@@ -104,6 +104,11 @@ test: venv verilog
 
 signoff: all
 	$(STAGE) signoff signoff run signoff/opwor.toml
+
+# compare the wide gates with the kit-cell trees of a row flow, then write doc/study/wide_gates.rst
+study: extract
+	$(STAGE) study --clear 'build/study' $(PY) -m opwor.study run
+	$(PY) -m opwor.study report
 
 pending:
 	@echo "signoff/pending:"

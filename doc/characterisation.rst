@@ -54,7 +54,7 @@ Conventions
 
 The conventions are the kit's. Delays run from 50% to 50% of the supply and transitions from 20% to 80%. Every input edge is a straight ramp whose 20% to 80% time is the table's slew, so the full ramp lasts the slew divided by 0.6. Time is in ns, capacitance in pF, energy in pJ and leakage in nW. The maximum time step of every transient is a twentieth of the fastest input slew of that run and at most 5 ps, and it is given to ngspice as the maximum step, never left to the print step. Every deck runs in its own worker folder with one ngspice thread, and each corner runs as many decks at once as the machine has cores. The corners run at the same time, so that one corner's decks fill the cores that the other leaves idle between the steps of its searches. The results do not depend on this order.
 
-A measurement fails, and no result file is written, when ngspice reports an error anywhere in its output, when a waveform file is missing, garbled or ends before its run, when an output is not settled on a rail at the start and end of its window, or when a figure lies outside the range that its unit allows. The range check catches a value in seconds or picoseconds where nanoseconds belong, and in farads or femtofarads where picofarads belong.
+A measurement fails, and no result file is written, when ngspice reports an error anywhere in its output, when a waveform file is missing, garbled or ends before its run, when an output is not settled on a rail at the start and end of its window, or when a figure lies outside the range that its unit allows. The range check catches a value in seconds or picoseconds where nanoseconds belong, and in farads or femtofarads where picofarads belong. An input's internal energy is checked in its two parts, the energy drawn from VDD and the static energy taken out, each against the energy range. A ratioed cell's internal energy can itself lie well below zero at a slow slew, because its static current changes along the ramp while the split charges the whole ramp at the levels before and after. The pseudo-NMOS NOR's EN_N gives -0.104 pJ at a 1 ns slew at tt, rising and falling alike.
 
 What is measured
 ----------------
@@ -105,7 +105,7 @@ The latch's two checks against its clear use the non-sequential timing types, be
 
 Leakage of a sequential cell is an operating point in every input state and in each stored state that the inputs allow. The storage nodes start from the levels that ``state.nodes`` gives, and the run fails if an output settles away from the level of its state, because a bistable loop can otherwise settle in the other state.
 
-The setup of a falling input is measured with all data inputs falling together at every point of a 3 by 3 table, and with each input falling alone at the middle point. Both are negative at both corners, so the inputs may fall after the clock rises. Liberty and Verilog carry the setup clamped to 0, because a negative setup in ``$setup`` counts as 0 unless a simulator's negative timing checks are on. The measured values are kept in the result files for the datasheet.
+The setup of a falling input is measured with all data inputs falling together at every point of a 3 by 3 table, and with each input falling alone at the middle point. At ss every value is negative, so the inputs may fall after the clock rises. At tt two points are positive, both at a 1 ns data slew (24 ps at a 0.02 ns clock slew and 11 ps at 0.15 ns), so a slowly falling input must be down that long before PCLK rises. Before the resizing of the wide-gate study every value was negative at both corners. Liberty and Verilog carry the setup clamped to 0, because a negative setup in ``$setup`` counts as 0 unless a simulator's negative timing checks are on. The measured values are kept in the result files for the datasheet.
 
 The domino OR's minimum clock high width and the setup of a rising input depend on the minimum HIT width of ``opwor_hit_latch_1``. The latch and its HIT width now exist, but these two checks of the domino OR are not measured yet, and ``signoff/pending`` lists them.
 
@@ -119,7 +119,7 @@ A setup and a hold on the same edges become one ``$setuphold``, and a recovery a
 Results
 -------
 
-These figures come from ``make views`` on the extracted netlists, at the corner named. The delays are at an input slew of 0.15 ns and a load of 0.02 pF.
+These figures come from ``python -m opwor.char`` on the extracted netlists of the sizes that the wide-gate study chose, at the corner named, the results that ``make views`` publishes. The delays are at an input slew of 0.15 ns and a load of 0.02 pF.
 
 .. list-table::
    :header-rows: 1
@@ -129,29 +129,29 @@ These figures come from ``make views`` on the extracted netlists, at the corner 
      - tt
      - ss
    * - A0 to Y, rising (ps)
-     - 163.5
-     - 227.2
+     - 137.4
+     - 188.0
    * - PCLK to Y, rising (ps)
-     - 158.8
-     - 235.4
+     - 137.8
+     - 200.2
    * - PCLK to Y, falling (ps)
-     - 209.6
-     - 295.6
+     - 193.7
+     - 272.0
    * - A0 capacitance, rise and fall (fF)
-     - 1.17, 1.41
-     - 1.18, 1.40
+     - 1.42, 1.76
+     - 1.43, 1.73
    * - PCLK capacitance (fF)
-     - 6.44
-     - 6.25
+     - 7.83
+     - 7.58
    * - Leakage over the 512 states, least to most (nW)
-     - 0.21 to 0.50
-     - 0.91 to 2.61
+     - 0.30 to 0.71
+     - 1.15 to 4.27
    * - Setup of all inputs falling, middle point (ps)
-     - -81
-     - -111
+     - -75
+     - -101
    * - PCLK low width at a 0.15 ns clock slew (ps)
-     - 261
-     - 334
+     - 224
+     - 280
 
 The slowest side state of the PCLK rise is a single high input, and of the PCLK fall all eight inputs high.
 
@@ -163,29 +163,29 @@ The slowest side state of the PCLK rise is a single high input, and of the PCLK 
      - tt
      - ss
    * - A0 to Y, rising (ps)
-     - 144.7
-     - 251.2
+     - 91.5
+     - 163.2
    * - A0 to Y, falling (ps)
-     - 188.2
-     - 262.5
+     - 186.7
+     - 258.8
    * - EN_N to Y, rising (ps)
-     - 264.5
-     - 388.8
+     - 208.1
+     - 296.7
    * - EN_N to Y, falling (ps)
-     - 162.5
-     - 229.6
+     - 155.7
+     - 220.9
    * - A0 to Y energy, Y rising and falling (fJ)
-     - 19.6, 7.7
-     - 16.9, 7.3
+     - 22.9, 2.1
+     - 20.4, 3.9
    * - A0 capacitance (fF)
-     - 1.49
-     - 1.43
+     - 2.19
+     - 2.09
    * - EN_N capacitance (fF)
-     - 4.29
-     - 4.22
+     - 5.44
+     - 5.30
    * - Static power over the 512 states, least to most (nW)
-     - 0.28 to 114,491
-     - 1.46 to 58,436
+     - 0.37 to 240,913
+     - 1.97 to 124,305
 
 Each input's arc has one side state, every other input low. EN_N is slow to raise Y because it turns the pull-up on from off, where an input only releases a pull-down. The 255 states with EN_N low and an input high draw the static current, and the others leakage only.
 

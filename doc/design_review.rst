@@ -84,7 +84,7 @@ Findings that shaped the plan
      - The study set slice area (101.6 um2 for every cell) against kit-cell area, so the wide gates always came out 2.5 to 3.5 times larger, however well they were drawn.
      - Costs a headline result
      - Area is the bounding box of Activ and GatPoly over the gate's own devices, taken the same way for kit cells, and is given with transistor count and total gate width. Slice area is only a note.
-     - Not yet covered. The study's own test, which measures one kit cell and compares it with an area worked out from its layout.
+     - ``tests/test_study.py::test_kit_area_by_hand`` measures the device box of ``sg13g2_nand2_1`` in the kit's GDS and compares it with 1.32 um by 2.95 um (3.894 um2) worked out from its drawn Activ and GatPoly. ``test_tie_left_out`` shows that a rail tie strip stays out of the box. The study's area table (doc/study/wide_gates.rst) gives the device boxes with transistor count and gate width, and slice area only as a note.
    * - 15
      - The budget had no line for transistor-level runs of the array. A chain of 1,440 transistors ran at 3.6 s per simulated ns on one thread.
      - Breaks the CI limit

@@ -47,90 +47,113 @@ opwor_domino_or8_1
 
 Y is the OR of A0 to A7 while PCLK is high, and Y is low while PCLK is low. The inputs must rise only, never fall, while PCLK is high.
 
-=======  ===========  ==========================================
-Device   Size (um)    Role
-=======  ===========  ==========================================
-XP0      1.2 / 0.13   Precharge of X while PCLK is low
-XP1      0.5 / 0.40   Keeper, driven by Y
-XN0-7    1.0 / 0.13   Evaluate tree, one per input
-XN8      2.0 / 0.13   Foot, off while PCLK is low
-XP2      2.6 / 0.13   Output inverter, pull-up
-XN9      1.2 / 0.13   Output inverter, pull-down
-=======  ===========  ==========================================
+==========  ===========  ===============================================
+Device      Size (um)    Role
+==========  ===========  ===============================================
+XP0, XP3    1.0 / 0.13   Precharge of X while PCLK is low, two fingers
+XP1         0.3 / 0.40   Keeper, driven by Y
+XN0-7       1.4 / 0.13   Evaluate tree, one per input
+XN8         2.4 / 0.13   Foot, off while PCLK is low
+XP2, XP4    2.25 / 0.13  Output inverter, pull-up, two fingers
+XN9, XN10   0.6 / 0.13   Output inverter, pull-down, two fingers
+==========  ===========  ===============================================
 
 The precharged node is labelled X in the layout, with no pin shape, so a bench can probe it in the extracted netlist.
 
-The gate was sized for a 20 fF load and a 100 ps input slew at the typical corner. The sizing deck ``cells/opwor_domino_or8_1/sizing.sp`` gives these figures on the extracted netlist at tt (1.2 V, 25 C), run as ``ngspice -b`` from build/sizing with the kit's ngspice start-up file:
+The gate is sized for a 20 fF load and a 100 ps input slew at the typical corner, to the lowest delay that it shows when a kit buffer (``sg13g2_buf_1``) drives its input. That figure counts the input capacitance that a wider evaluate tree adds. The sizing deck ``cells/opwor_domino_or8_1/sizing.sp`` holds the schematic with its widths as parameters and the drawn cell's wiring on X, F and Y, and sweeps the evaluate devices, the foot, the precharge and both halves of the output inverter. ``python -m opwor.sizing opwor_domino_or8_1`` runs it at tt and ss and writes the points to build/sizing. The worse of the two edges counts: A0 through the buffer to Y rising, and PCLK falling to Y falling. These points come from that run at tt, with ss beside them:
 
-====================================  ========
-Figure                                Value
-====================================  ========
-A0 rising to Y rising, 50% to 50%     141 ps
-Y rise time, 20% to 80%               54 ps
-PCLK falling to Y falling             152 ps
-====================================  ========
+==================================================  =============  =============  =============
+Evaluate, foot, precharge, pull-up, pull-down (um)  Worse edge tt  Worse edge ss  Precharge tt
+==================================================  =============  =============  =============
+1.4, 2.4, 2 x 1.0, 2 x 2.25, 2 x 0.6 (drawn)        188.7 ps       285.8 ps       141 ps
+1.4, 2.4, 2 x 1.0, 2 x 3.0, 2 x 0.6                 187.1 ps       283.6 ps       151 ps
+1.4, 4.0, 2 x 1.0, 2 x 3.0, 2 x 0.6                 179.3 ps       270.5 ps       151 ps
+1.0, 2.4, 2 x 0.6, 2 x 1.3, 2 x 0.6                 201.6 ps       306.5 ps       165 ps
+==================================================  =============  =============  =============
 
-These are sizing figures only. The Liberty tables in lib/ replace them, and doc/characterisation.rst gives their main figures.
+The last row holds the sizes drawn before this sweep, with the foot at 2.4 um in place of 2.0 um and the keeper at 0.3 um. A wider evaluate tree still helps in the driven figure up to 1.4 um, and beyond that its input capacitance and the diffusion on X take back what its current gives. Only a wider foot and a wider pull-up would gain more. A foot of 4 um needs two fingers, and in this slice the second finger's F or PCLK must then cross the F strap or the X strap, and a pull-up finger above about 2.8 um leaves the PMOS band. Both are left out, and the drawn sizes lie within 1% of the best point that fits. The keeper was cut from 0.5 um to 0.3 um, which gains 3 ps and keeps X above 99.9% of VDD in the hold bench at ss.
 
-The domino OR holds X with the clock stopped in evaluate. The hold bench ``benches/hold.sp`` precharges, then holds PCLK high for 50 us with every input at 0 V and 20 fF on Y. ``signoff run signoff/opwor.toml`` (check spec) reads the lowest level of X and the highest level of Y:
+The deck also sweeps the compound form, two four-input dynamic nodes with one foot into a NAND2, on the same grid, with each node's wiring taken as 2.4 fF and each series pull-down of the NAND2 twice the inverter's width. Its Y rises through one PMOS as the single node's does, but falls through two NMOS in series when PCLK falls. At the foot that fits, its best worse edge is 189.1 ps at tt against 187.1 ps for the single node, and with every PCLK-to-Y fall held under 170 ps its best rise is 222.0 ps against 188.7 ps. Only with the fall let out past 230 ps does its rise gain 1% to 3% on the single node's. The compound form therefore does not beat the single eight-input node in the driven figure, and it is not drawn.
+
+The guide Wide gates against kit-cell trees compares the drawn gate with two ``sg13g2_nor4_1`` into an ``sg13g2_nand2_1`` after extraction.
+
+
+The domino OR holds X with the clock stopped in evaluate. The hold bench ``benches/hold.sp`` precharges, then holds PCLK high for 50 us with every input at 0 V and 20 fF on Y. ``signoff sim signoff/opwor.toml hold`` reads the lowest level of X and the highest level of Y, as ``signoff run`` (check spec) does:
 
 ========  ==================  ==================
 Corner    Lowest X (% VDD)    Highest Y (% VDD)
 ========  ==================  ==================
-tt        99.998              0.047
-ss        99.983              0.067
+tt        99.996              0.062
+ss        99.972              0.090
 ========  ==================  ==================
 
-Without the keeper, which the fault ``keeper_deleted`` removes in a copy of the project, X ends at 56.0% of VDD at tt and 10.0% at ss, and signoff's faults check finds that ``domino_hold`` fails.
+Without the keeper, which the fault ``keeper_deleted`` removes in a copy of the project, X ends at 56.0% of VDD at tt and 11.9% at ss (``signoff sim signoff/opwor.toml hold`` in a patched copy), and signoff's faults check finds that ``domino_hold`` fails.
 
 opwor_pseudo_nor8_1
 -------------------
 
 Y is high only while every input A0 to A7 is low and EN_N is low, so Y = not (A0 or ... or A7 or EN_N). A PMOS pull-up, gated by EN_N, holds the ratioed node RATIO high, and any high input pulls it low against the pull-up, as in the static comparator of High Fan-In Circuit Design, Section IV-D. Two inverters buffer RATIO to full swing. While EN_N is high, the pull-up is off and an NMOS on EN_N holds RATIO low, so the gate draws only leakage and Y is low.
 
-While EN_N is low and an input is high, the pull-up and that input's pull-down conduct together, and the cell draws a static current of tens of microamps. Deassert EN_N whenever the gate is not in use.
+While EN_N is low and an input is high, the pull-up and that input's pull-down conduct together, and the cell draws a static current of about 200 uA at tt. Deassert EN_N whenever the gate is not in use.
 
 =======  ===========  ==========================================
 Device   Size (um)    Role
 =======  ===========  ==========================================
-XP0      0.45 / 0.13  Pull-up of RATIO, on while EN_N is low
-XN0-7    0.8 / 0.13   Pull-downs of RATIO, one per input
-XN8      0.8 / 0.13   Holds RATIO low while EN_N is high
+XP0      0.95 / 0.13  Pull-up of RATIO, on while EN_N is low
+XN0-7    1.4 / 0.13   Pull-downs of RATIO, one per input
+XN8      1.4 / 0.13   Holds RATIO low while EN_N is high
 XP1      2.0 / 0.13   First inverter, pull-up
-XN9      1.0 / 0.13   First inverter, pull-down, the NMOS that RATIO drives
+XN9      2.0 / 0.13   First inverter, pull-down, the NMOS that RATIO drives
 XP2      2.6 / 0.13   Output inverter, pull-up
 XN10     1.6 / 0.13   Output inverter, pull-down
 =======  ===========  ==========================================
 
 The pull-downs share one Activ strip with the EN_N device, and EN_N reaches both its gates from its bus through one Via1. RATIO is labelled in the layout, with no pin shape, so that a bench can probe it in the extracted netlist.
 
-The gate was sized for a 20 fF load and a 100 ps input slew at the typical corner. RATIO rises only through the pull-up, so the pull-up is as wide as the 100 uA row on the static current leaves room for at tt (93.9 uA in the table below). The pull-downs set how fast RATIO falls against it, and at 0.8 um they hold RATIO below 100 mV at tt and ss, far below the threshold of XN9. A falling output follows RATIO's fall through both inverters, so XP1 and XN10 are the wide devices of the buffer.
+The gate is sized for a 20 fF load and a 100 ps input slew at the typical corner, to the lowest delay that it shows when a kit buffer (``sg13g2_buf_1``) drives its input, taking the worse of Y falling and Y rising. RATIO rises only through the pull-up, and the pull-downs pull it low against the pull-up, so the two are sized as a pair. The ratio margin at ff (fast NMOS and fast PMOS, 125 C, 1.20 V) is the tightest of every corner and sets how wide the pull-up may be for a given pull-down. The pull-downs stop at 1.4 um, where the input pin pads begin.
+
+The sizing deck ``cells/opwor_pseudo_nor8_1/sizing.sp`` holds the schematic with its widths as parameters and the drawn cell's wiring on RATIO, RB and Y, and loads the kit's models itself, so one run covers tt and ss for every point and sf, fs and ff wherever the pull-down, the pull-up or XN9 changes. For each point it prints the driven delays and the ratio margin, the disabled current and the ratioed current at each corner. ``python -m opwor.sizing opwor_pseudo_nor8_1`` runs it once and writes the points to build/sizing. These points come from that deck:
+
+===================================================  ====================  ====================  =========  =========
+Pull-down, pull-up, XN9, XP1, XN10, XP2 (um)         tt fall / rise (ps)   ss fall / rise (ps)   ff margin  EN_N low
+===================================================  ====================  ====================  =========  =========
+0.8, 0.45, 1.0, 2.0, 1.6, 2.6 (sizes before)         200.6 / 258.6         307.4 / 397.2         89.5 mV    93.9 uA
+1.4, 0.95, 2.0, 2.0, 1.6, 2.6 (drawn)                201.7 / 205.5         307.7 / 308.8         59.1 mV    196.9 uA
+1.4, 1.0, 1.6, 2.0, 1.6, 3.0                         202.0 / 201.8         308.4 / 303.2         52.2 mV    206.8 uA
+1.4, 1.05, 2.0, 2.5, 2.0, 3.0                        197.0 / 200.1         300.8 / 300.3         39.5 mV    --
+===================================================  ====================  ====================  =========  =========
+
+A wider pull-up cuts Y's rise, and a wider pull-down lets the pull-up grow within the ff margin. The third row is 3.5 ps faster on its worse edge than the drawn sizes, with 2.2 mV of ff margin left, and needs XP2 wider than the PMOS band of the output inverter's column. The fourth is faster still but misses the 50 mV margin at ff. The drawn sizes keep 9.1 mV of margin at ff for those 3.5 ps. Wider pull-downs, which need the input pads moved, reach 189.7 ps (1.6 um with a 1.15 um pull-up) and 186.2 ps (1.8 um with 1.3 um) in the deck, with 53.5 mV to 57 mV at ff.
+
+The guide Wide gates against kit-cell trees compares the drawn gate with two ``sg13g2_or4_1`` into an ``sg13g2_nor4_1`` after extraction.
+
+The price is the ratioed current. With EN_N low and one input high, the gate draws 196.9 uA at tt, over the 100 uA stretch row ``static_on``, because every point whose pull-up is wide enough to beat the sizes before draws more than 100 uA. The stretch row is reported and gates nothing, and the current flows only while the gate is enabled and an input is high.
 
 Two benches prove the ratioed node. Both are commands of ``python -m opwor.proof`` that ``signoff run`` calls at each corner on the extracted netlist:
 
-* ``ratio`` runs ``benches/ratio.sp``, which holds EN_N low and drives each input high in turn with the others low, and reads the level of RATIO from an operating point. It then finds the NMOS that RATIO drives in the extracted netlist (XN9, 1.0 / 0.13) and sweeps the gate of a copy of it, with the corner's supply from drain to source, to the gate voltage at which it carries 100 nA times its W/L. ``margin_mv`` is that threshold less the highest low level.
+* ``ratio`` runs ``benches/ratio.sp``, which holds EN_N low and drives each input high in turn with the others low, and reads the level of RATIO from an operating point. It then finds the NMOS that RATIO drives in the extracted netlist (XN9, 2.0 / 0.13) and sweeps the gate of a copy of it, with the corner's supply from drain to source, to the gate voltage at which it carries 100 nA times its W/L. ``margin_mv`` is that threshold less the highest low level.
 * ``static`` runs ``benches/static.sp``, which reads the supply current in all 256 input states with EN_N high and with each input high in turn with EN_N low. ``idd_off_na`` and ``idd_on_ua`` are the largest of each set.
 
-These figures come from ``signoff run signoff/opwor.toml`` (check spec) on the extracted netlist:
+These figures come from ``signoff sim signoff/opwor.toml ratio static`` on the extracted netlist, the same benches that ``signoff run`` (check spec) judges:
 
 ========  ==================  ===============  ===========  ==================  =================
 Corner    Highest RATIO (mV)  Threshold (mV)   Margin (mV)  EN_N high (nA)      EN_N low (uA)
 ========  ==================  ===============  ===========  ==================  =================
-tt        92.3                379.2            286.9        0.21                93.9
-ss        81.8                365.5            283.7        1.35                53.3
+tt        107.1               369.0            262.0        0.27                196.9
+ss        95.1                352.8            257.7        1.82                112.9
 ========  ==================  ===============  ===========  ==================  =================
 
-Every input gives the same low level, because the eight pull-downs are drawn alike. The bench ``ratio_skew`` (``python -m opwor.proof corners``) runs the same ratio proof at the kit's skewed and fast MOS sections, 125 C and 1.20 V, which the specification's corners leave out, and signoff judges its margins against the project's rows ``ratio_low_sf``, ``ratio_low_fs`` and ``ratio_low_ff`` with the same 50 mV minimum:
+Every input gives the same low level, because the eight pull-downs are drawn alike. The bench ``ratio_skew`` (``python -m opwor.proof corners``) runs the same ratio proof at the kit's skewed and fast MOS sections, 125 C and 1.20 V, which the specification's corners leave out, and signoff judges its margins against the project's rows ``ratio_low_sf``, ``ratio_low_fs`` and ``ratio_low_ff`` with the same 50 mV minimum. These margins come from ``python -m opwor.proof corners`` on the extracted netlist:
 
 ========  ========================  ===========
 Process   Meaning                   Margin (mV)
 ========  ========================  ===========
-sf        slow NMOS, fast PMOS      192.4
-fs        fast NMOS, slow PMOS      165.2
-ff        fast NMOS, fast PMOS      89.5
+sf        slow NMOS, fast PMOS      159.4
+fs        fast NMOS, slow PMOS      140.9
+ff        fast NMOS, fast PMOS      59.1
 ========  ========================  ===========
 
-With the pull-up widened to 1.5 um, which the fault ``pullup_widened`` does in a copy of the project, RATIO sits at 532 mV at tt and 537 mV at ss, above the threshold, and signoff's faults check finds that ``ratio_low`` fails.
+With the pull-up widened to 2.8 um, which the fault ``pullup_widened`` does in a copy of the project, RATIO sits at 527 mV at tt and 517 mV at ss (``signoff sim signoff/opwor.toml ratio`` in a patched copy), above the threshold, and signoff's faults check finds that ``ratio_low`` fails.
 
 opwor_hit_latch_1
 -----------------

@@ -718,7 +718,8 @@ def result():
         "cell": "fake_nand", "corner": "tt", "library": "opwor_typ_1p20V_25C", "vdd": 1.2, "temp": 25.0,
         "slews": [0.02, 0.1], "loads": [0.001, 0.01],
         "pins": {"A": {"rise_capacitance": 0.0021, "fall_capacitance": 0.002,
-                       "energies": [{"when": "", "rise_energy": 0.0005, "fall_energy": -0.0002}]}},
+                       "energies": [{"when": "", "rise_energy": 0.0005, "fall_energy": -0.0002,
+                                     "rise_drawn": 0.0005, "fall_drawn": -0.0002}]}},
         "arcs": [{"pin": "Y", "related": "A", "sense": "negative_unate", "rise": edge, "fall": edge}],
         "leakage": [{"when": "!A", "value": 0.8}, {"when": "A", "value": 1.5}],
     }
@@ -758,7 +759,8 @@ def test_liberty_check_truncated_table():
 def ratioed_result():
     data = result()
     data["pins"]["A"].update(energy_slews=[0.02, 0.1],
-                             energies=[{"when": "", "rise_energy": [-0.0004, -0.002], "fall_energy": [0.0001, -0.0015]}])
+                             energies=[{"when": "", "rise_energy": [-0.0004, -0.002], "fall_energy": [0.0001, -0.0015],
+                                        "rise_drawn": [0.0001, 0.003], "fall_drawn": [0.0006, 0.004]}])
     return data
 
 
@@ -787,6 +789,40 @@ def test_liberty_pin_energy_over_slew_refused(energy, words):
     data = ratioed_result()
     data["pins"]["A"]["energies"][0]["rise_energy"] = energy
     refused(UnitError, lambda: liberty.check(data, TT, "fake_nand.json"), "fake_nand", *words)
+
+
+@pytest.mark.parametrize("drawn, words", [
+    ([0.0001], ["rise_energy", "1 by 2"]),
+    (0.0001, ["rise_energy", "not a list"]),
+    ([0.0001, 10.0001], ["rise_energy", "drawn from VDD"]),
+    ([0.0001, -0.1001], ["rise_energy", "drawn from VDD"]),
+])
+def test_liberty_pin_drawn_refused(drawn, words):
+    data = ratioed_result()
+    data["pins"]["A"]["energies"][0]["rise_drawn"] = drawn
+    refused(UnitError, lambda: liberty.check(data, TT, "fake_nand.json"), "fake_nand", *words)
+
+
+def test_internal_energy_of_a_ratioed_pin():
+    # -0.1039 pJ is what the pseudo-NMOS NOR's EN_N gave at a 1 ns slew at tt; the 0.2805 pJ drawn is this case's own
+    assert units.internal_energy(-0.1039, 0.2805, "EN_N rise") == -0.1039
+    print("units: an internal energy below -0.1 pJ passes where the static energy taken out explains it")
+
+    # check each part's range, just past its limits
+    assert units.internal_energy(-9.9, 0.1, "edge") == -9.9
+    refused(UnitError, lambda: units.internal_energy(-9.901, 0.1, "edge"), "static energy taken out")
+    refused(UnitError, lambda: units.internal_energy(0.2001, 0.1, "edge"), "static energy taken out")
+    assert units.internal_energy(0.2, 0.1, "edge") == 0.2
+    refused(UnitError, lambda: units.internal_energy(-0.2, -0.1001, "edge"), "drawn from VDD")
+    refused(UnitError, lambda: units.internal_energy(0.0, 10.0001, "edge"), "drawn from VDD")
+
+    # a slip to fJ in either figure fails
+    refused(UnitError, lambda: units.internal_energy(-103.9, 280.5, "edge"), "check the unit")
+    refused(UnitError, lambda: units.internal_energy(-103.9, 0.2805, "edge"), "check the unit")
+    for garbled in (math.nan, math.inf, "x"):
+        refused(UnitError, lambda: units.internal_energy(garbled, 0.1, "edge"), "edge")
+        refused(UnitError, lambda: units.internal_energy(0.0, garbled, "edge"), "edge")
+    print("units: the drawn and static parts are each held to the energy range")
 
 
 # corners

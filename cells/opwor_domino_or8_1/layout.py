@@ -8,17 +8,26 @@ L = 0.13
 NMOS_BOTTOM = 0.80
 PMOS_TOP = 6.90
 INPUT_ROW = 7.20        # left edge of the evaluate tree
-INVERTER = 12.705       # output inverter gate
+INVERTER = 12.705       # right gate of the output inverter
 FOOT = 5.40             # foot gate
 X_COLUMN = 6.80         # X from the tree up to the precharge and keeper
+
+W_EVAL = 1.4
+W_FOOT = 2.4
+W_PRECHARGE = 1.0       # each of two fingers
+W_KEEPER = 0.3
+W_PULL_UP = 2.25        # each of two fingers
+W_PULL_DOWN = 0.6       # each of two fingers
 
 F_STRAP = 0.52
 X_STRAP = 2.40
 PAD_LOW = 2.85
 PAD_HIGH = 3.45
-Y_ROUTE = 4.00
+Y_ROUTE = 3.95
+KEEPER_BOTTOM = 4.20
 PCLK_ROUTE = 5.30
-FOOT_CONTACT = 3.15
+FOOT_CONTACT = 3.50
+X_CONTACT = 11.85       # X onto the inverter gates, clear of the tree's last F column
 PAD = (0.70, 0.30)
 
 # Poly stubs to an offset contact are as tall as the contact pad, so no
@@ -36,22 +45,31 @@ def build(template):
     items = ["F"]
     for bit in range(8):
         items += [(f"A{bit}", L), "X" if bit % 2 == 0 else "F"]
-    tree = Row(c, "nmos", INPUT_ROW, NMOS_BOTTOM, 1.0, items)
+    tree = Row(c, "nmos", INPUT_ROW, NMOS_BOTTOM, W_EVAL, items)
 
-    # foot, precharge and keeper
-    foot = Row(c, "nmos", FOOT - L / 2 - 0.34, NMOS_BOTTOM, 2.0, ["VSS", ("PCLK", L), "F"])
-    precharge = Row(c, "pmos", X_COLUMN - 0.15 - 0.38 - L, PMOS_TOP - 1.2, 1.2, ["VDD", ("PCLK", L), "X"])
-    keeper = Row(c, "pmos", X_COLUMN - 0.15, 4.40, 0.5, ["X", ("Y", 0.40), "VDD"])
+    # foot, two-finger precharge and keeper
+    foot = Row(c, "nmos", FOOT - L / 2 - 0.34, NMOS_BOTTOM, W_FOOT, ["VSS", ("PCLK", L), "F"])
+    precharge = Row(c, "pmos", X_COLUMN - 0.34 - L - 0.19, PMOS_TOP - W_PRECHARGE, W_PRECHARGE,
+                    ["VDD", ("PCLK", L), "X", ("PCLK", L), "VDD"])
+    keeper = Row(c, "pmos", X_COLUMN - 0.15, KEEPER_BOTTOM, W_KEEPER, ["X", ("Y", 0.40), "VDD"])
 
-    # output inverter
-    pull_down = Row(c, "nmos", INVERTER - L / 2 - 0.34, NMOS_BOTTOM, 1.2, ["VSS", ("X", L), "Y"])
-    pull_up = Row(c, "pmos", INVERTER - L / 2 - 0.34, PMOS_TOP - 2.6, 2.6, ["VDD", ("X", L), "Y"])
+    # two-finger output inverter, Y in the middle
+    left = INVERTER - L / 2 - 0.38 - L - 0.34
+    pull_down = Row(c, "nmos", left, NMOS_BOTTOM, W_PULL_DOWN, ["VSS", ("X", L), "Y", ("X", L), "VSS"])
+    pull_up = Row(c, "pmos", left, PMOS_TOP - W_PULL_UP, W_PULL_UP, ["VDD", ("X", L), "Y", ("X", L), "VDD"])
 
     # supplies
-    for row in (foot, pull_down):
-        row.strap(row.diffusion("VSS"), vss)
-    for row in (precharge, keeper, pull_up):
-        row.strap(row.diffusion("VDD"), vdd)
+    foot.strap(foot.diffusion("VSS"), vss)
+    for which in (0, 1):
+        pull_down.strap(pull_down.diffusion("VSS", which), vss)
+        pull_up.strap(pull_up.diffusion("VDD", which), vdd)
+        precharge.strap(precharge.diffusion("VDD", which), vdd)
+    keeper.strap(keeper.diffusion("VDD"), vdd)
+
+    # join the keeper's and the precharge's VDD straps, which stand closer than M1.b
+    outer = precharge.diffusion("VDD", 1)
+    inner = keeper.diffusion("VDD")
+    c.rect("Metal1", outer.x - rules.M1_WIDTH / 2, outer.metal[0], inner.x + rules.M1_WIDTH / 2, vdd)
 
     # F strap under the tree
     f_columns = [d for d in tree.diffusions if d.net == "F"] + [foot.diffusion("F")]
@@ -62,18 +80,18 @@ def build(template):
     # X strap over the tree, up to the precharge and keeper, and into the inverter
     for column in (d for d in tree.diffusions if d.net == "X"):
         tree.strap(column, X_STRAP)
-    stub = INVERTER - 0.40
-    route.wire(c, "Metal1", [(X_COLUMN, X_STRAP), (stub, X_STRAP)])
+    route.wire(c, "Metal1", [(X_COLUMN, X_STRAP), (X_CONTACT, X_STRAP)])
     route.wire(c, "Metal1", [(X_COLUMN, X_STRAP), (X_COLUMN, precharge.diffusion("X").metal[1] - rules.M1_WIDTH / 2)])
-    gate = pull_down.gate("X")
-    c.rect("GatPoly", stub, X_STRAP - POLY_PAD, gate.x, X_STRAP + POLY_PAD)
-    route.poly_contact(c, stub, X_STRAP)
+    first, second = pull_down.gate("X", 0), pull_down.gate("X", 1)
+    c.rect("GatPoly", X_CONTACT, X_STRAP - POLY_PAD, second.x + L / 2, X_STRAP + POLY_PAD)
+    route.poly_contact(c, X_CONTACT, X_STRAP)
     c.label("Metal1", "X", X_COLUMN, 3.50)
 
-    # inverter gate runs through from the pull-down to the pull-up
-    pull_down.extend_gate(gate, pull_up.gate("X").bottom)
+    # both inverter gates run through from the pull-down to the pull-up
+    for which in (0, 1):
+        pull_down.extend_gate(pull_down.gate("X", which), pull_up.gate("X", which).bottom)
 
-    # Y from both drains, to the keeper gate and the pin
+    # Y from the shared drains, to the keeper gate and the pin
     y_column = pull_up.diffusion("Y").x
     c.pin("Metal1", "Y", y_column - 0.13, pull_down.diffusion("Y").metal[0], y_column + 0.13,
           pull_up.diffusion("Y").metal[1], at=(y_column, 3.20))
@@ -83,11 +101,12 @@ def build(template):
     route.poly_contact(c, contact, Y_ROUTE, metal=(0.26, 0.16))
     route.wire(c, "Metal1", [(contact, Y_ROUTE), (y_column, Y_ROUTE)])
 
-    # PCLK from its bus to the foot and the precharge
-    charge = precharge.gate("PCLK")
+    # PCLK from its bus to the foot and both precharge fingers
+    charge, other = precharge.gate("PCLK", 0), precharge.gate("PCLK", 1)
     stub = charge.x - 0.345
-    precharge.extend_gate(charge, PCLK_ROUTE)
-    c.rect("GatPoly", stub, PCLK_ROUTE - POLY_PAD, charge.x + L / 2, PCLK_ROUTE + POLY_PAD)
+    for gate in (charge, other):
+        precharge.extend_gate(gate, PCLK_ROUTE)
+    c.rect("GatPoly", stub, PCLK_ROUTE - POLY_PAD, other.x + L / 2, PCLK_ROUTE + POLY_PAD)
     route.poly_contact(c, stub, PCLK_ROUTE)
     foot_gate = foot.gate("PCLK")
     foot.extend_gate(foot_gate, FOOT_CONTACT)

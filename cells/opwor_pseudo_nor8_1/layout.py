@@ -12,8 +12,16 @@ PULL_UP = 8.695         # pull-up gate
 BUFFER = 9.80           # first inverter gate
 OUTPUT = 12.705         # output inverter gate
 
+W_PULL_DOWN = 1.4
+W_PULL_UP = 0.95
+W_FIRST_DOWN = 2.0
+W_FIRST_UP = 2.0
+W_LAST_DOWN = 1.6
+W_LAST_UP = 2.6
+
 RATIO_STRAP = 2.40
-ENABLE_CONTACT = 1.95
+RATIO_CONTACT = 3.15    # above the first inverter's NMOS
+ENABLE_CONTACT = 2.50
 ENABLE_ROUTE = 5.30
 RB_ROUTE = 3.15
 PAD_LOW = 2.85
@@ -36,14 +44,14 @@ def build(template):
     items = ["VSS", ("EN_N", L), "RATIO"]
     for bit in range(8):
         items += [(f"A{bit}", L), "VSS" if bit % 2 == 0 else "RATIO"]
-    tree = Row(c, "nmos", TREE, NMOS_BOTTOM, 0.8, items)
+    tree = Row(c, "nmos", TREE, NMOS_BOTTOM, W_PULL_DOWN, items)
 
     # pull-up and buffer
-    pull_up = Row(c, "pmos", PULL_UP - L / 2 - 0.34, PMOS_TOP - 0.45, 0.45, ["VDD", ("EN_N", L), "RATIO"])
-    first_down = Row(c, "nmos", BUFFER - L / 2 - 0.34, NMOS_BOTTOM, 1.0, ["VSS", ("RATIO", L), "RB"])
-    first_up = Row(c, "pmos", BUFFER - L / 2 - 0.34, PMOS_TOP - 2.0, 2.0, ["VDD", ("RATIO", L), "RB"])
-    last_down = Row(c, "nmos", OUTPUT - L / 2 - 0.34, NMOS_BOTTOM, 1.6, ["VSS", ("RB", L), "Y"])
-    last_up = Row(c, "pmos", OUTPUT - L / 2 - 0.34, PMOS_TOP - 2.6, 2.6, ["VDD", ("RB", L), "Y"])
+    pull_up = Row(c, "pmos", PULL_UP - L / 2 - 0.34, PMOS_TOP - W_PULL_UP, W_PULL_UP, ["VDD", ("EN_N", L), "RATIO"])
+    first_down = Row(c, "nmos", BUFFER - L / 2 - 0.34, NMOS_BOTTOM, W_FIRST_DOWN, ["VSS", ("RATIO", L), "RB"])
+    first_up = Row(c, "pmos", BUFFER - L / 2 - 0.34, PMOS_TOP - W_FIRST_UP, W_FIRST_UP, ["VDD", ("RATIO", L), "RB"])
+    last_down = Row(c, "nmos", OUTPUT - L / 2 - 0.34, NMOS_BOTTOM, W_LAST_DOWN, ["VSS", ("RB", L), "Y"])
+    last_up = Row(c, "pmos", OUTPUT - L / 2 - 0.34, PMOS_TOP - W_LAST_UP, W_LAST_UP, ["VDD", ("RB", L), "Y"])
 
     # supplies
     for diffusion in (d for d in tree.diffusions if d.net == "VSS"):
@@ -53,16 +61,17 @@ def build(template):
     for row in (pull_up, first_up, last_up):
         row.strap(row.diffusion("VDD"), vdd)
 
-    # RATIO strap over the strip, up to the pull-up and into the first inverter
+    # RATIO strap over the strip, up to the pull-up, and over the first inverter's NMOS into its gate
     for diffusion in (d for d in tree.diffusions if d.net == "RATIO"):
         tree.strap(diffusion, RATIO_STRAP)
     ratio_column = pull_up.diffusion("RATIO").x
     stub = BUFFER - 0.40
-    route.wire(c, "Metal1", [(tree.diffusion("RATIO").x, RATIO_STRAP), (stub, RATIO_STRAP)])
+    route.wire(c, "Metal1", [(tree.diffusion("RATIO").x, RATIO_STRAP), (ratio_column, RATIO_STRAP)])
     route.wire(c, "Metal1", [(ratio_column, RATIO_STRAP), (ratio_column, pull_up.diffusion("RATIO").metal[1] - rules.M1_WIDTH / 2)])
+    route.wire(c, "Metal1", [(ratio_column, RATIO_CONTACT), (stub, RATIO_CONTACT)])
     gate = first_down.gate("RATIO")
-    c.rect("GatPoly", stub, RATIO_STRAP - POLY_PAD, gate.x, RATIO_STRAP + POLY_PAD)
-    route.poly_contact(c, stub, RATIO_STRAP)
+    c.rect("GatPoly", stub, RATIO_CONTACT - POLY_PAD, gate.x, RATIO_CONTACT + POLY_PAD)
+    route.poly_contact(c, stub, RATIO_CONTACT)
     first_down.extend_gate(gate, first_up.gate("RATIO").bottom)
     c.label("Metal1", "RATIO", ratio_column, 4.00)
 

@@ -398,7 +398,7 @@ class PinPlan:
         middle = len(self.slews) // 2
         energies, capacitance = [], None
         for number, (when, _) in enumerate(self.states):
-            rises, falls = [], []
+            rises, falls, drawn = [], [], {"rise": [], "fall": []}
             for step in range(len(self.slews)):
                 run = self.runs[number * len(self.slews) + step]
                 wave = self.results[run.key]
@@ -406,8 +406,12 @@ class PinPlan:
                 fall = measure.pin(wave, run.edges[1], vdd, f"{pin} fall")
                 if number == 0 and step == middle:
                     capacitance = (rise["capacitance"], fall["capacitance"])
-                rises.append(units.check(rise["energy"] / PJ, "energy", f"{pin} rise energy when {when}"))
-                falls.append(units.check(fall["energy"] / PJ, "energy", f"{pin} fall energy when {when}"))
+                rises.append(units.internal_energy(rise["energy"] / PJ, rise["drawn"] / PJ,
+                                                   f"{pin} rise energy when {when}"))
+                falls.append(units.internal_energy(fall["energy"] / PJ, fall["drawn"] / PJ,
+                                                   f"{pin} fall energy when {when}"))
+                drawn["rise"].append(rise["drawn"] / PJ)
+                drawn["fall"].append(fall["drawn"] / PJ)
 
             # one slew gives a scalar, several a table over the input slew
             table = len(self.slews) > 1
@@ -415,6 +419,8 @@ class PinPlan:
                 "when": when,
                 "rise_energy": rises if table else rises[0],
                 "fall_energy": falls if table else falls[0],
+                "rise_drawn": drawn["rise"] if table else drawn["rise"][0],
+                "fall_drawn": drawn["fall"] if table else drawn["fall"][0],
             })
         figures = {
             "rise_capacitance": units.check(capacitance[0] / PF, "capacitance", f"{pin} rise capacitance"),

@@ -50,12 +50,19 @@ def check(cell, corner, path):
             units.check(pin[key], "capacitance", f"{cell['cell']} {name} {key}")
         slews = pin.get("energy_slews")
         for energy in pin["energies"]:
-            for key in ("rise_energy", "fall_energy"):
-                what = f"{cell['cell']} {name} {key}"
-                if slews:
-                    units.check_table([energy[key]], "energy", what, (1, len(slews)))
-                else:
-                    units.check(energy[key], "energy", what)
+            for edge in ("rise", "fall"):
+                what = f"{cell['cell']} {name} {edge}_energy"
+                values, drawn = energy[f"{edge}_energy"], energy[f"{edge}_drawn"]
+                if not slews:
+                    units.internal_energy(values, drawn, what)
+                    continue
+                for series in (values, drawn):
+                    if not isinstance(series, list) or not series:
+                        raise units.UnitError(f"{what}: the table is empty or not a list of rows")
+                    if len(series) != len(slews):
+                        raise units.UnitError(f"{what}: rows of [{len(series)}] values do not fill a 1 by {len(slews)} table")
+                for value, supply in zip(values, drawn):
+                    units.internal_energy(value, supply, what)
     shape = (len(cell["slews"]), len(cell["loads"]))
     for arc in cell["arcs"]:
         for edge in ("rise", "fall"):

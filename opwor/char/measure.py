@@ -47,12 +47,13 @@ def static_current(wave, at_start, edge):
     return -mean(wave.time, wave["i(vvdd)"], low, high)
 
 
-def supply_energy(wave, edge, vdd, middle):
-    """Energy from VDD over the edge's window, less the static current of the states before and after."""
+def supply_energy(wave, edge, vdd, middle, parts=False):
+    """Energy from VDD over the edge's window, less the static current of the states before and after; with
+    parts, also the energy drawn before that subtraction."""
     drawn = -integral(wave.time, wave["i(vvdd)"], edge.start, edge.end) * vdd
     before = static_current(wave, True, edge) * vdd * (middle - edge.start)
     after = static_current(wave, False, edge) * vdd * (edge.end - middle)
-    return drawn - before - after
+    return (drawn - before - after, drawn) if parts else drawn - before - after
 
 
 def arc(wave, edge, vdd, load, what, ratioed=False):
@@ -99,10 +100,10 @@ def pin(wave, edge, vdd, what):
         if not edge.rising:
             charge = -charge
         middle = crossing(wave.time, wave[f"v({name})"], DELAY_LEVEL * vdd, edge.rising, edge.start)
-        energy = supply_energy(wave, edge, vdd, middle)
+        energy, drawn = supply_energy(wave, edge, vdd, middle, parts=True)
     except WaveformError as error:
         raise MeasureError(f"{what}: {error}") from None
-    return {"capacitance": charge / vdd, "energy": energy}
+    return {"capacitance": charge / vdd, "energy": energy, "drawn": drawn}
 
 
 def slowest(results, count=1):

@@ -37,6 +37,19 @@ def check(value, kind, what):
     return float(value)
 
 
+def internal_energy(value, drawn, what):
+    """An input's internal energy, the energy drawn from VDD less the static energy of the states before and after.
+
+    A ratioed cell's static current changes along a slow input ramp, so its internal energy can lie further below
+    zero than charge pushed back into VDD explains. The range check therefore judges the energy drawn and the static
+    energy taken out, each of which must lie in the energy range."""
+    drawn = check(drawn, "energy", f"{what}, drawn from VDD")
+    if not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise UnitError(f"{what}: {value!r} is not a finite number")
+    check(drawn - value, "energy", f"{what}, static energy taken out")
+    return float(value)
+
+
 def check_table(rows, kind, what, shape=None, clamped=False):
     if not isinstance(rows, list) or not rows or not all(isinstance(row, list) and row for row in rows):
         raise UnitError(f"{what}: the table is empty or not a list of rows")
