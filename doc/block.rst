@@ -89,17 +89,17 @@ The platform's rules hold one RC corner, so the ss timing uses the same typical 
 Figures
 -------
 
-The figures below come from ``python -m opwor.block`` (the steps above) on the committed Liberty of each corner and the SPEF of the routed block, at commit 7abb38b. The timing script found 91 endpoints, all constrained. The worst path from a hit to ANY_N runs through ``u_or3`` and ``u_nor`` at both corners, from HIT30 on input A6:
+The figures below come from ``python -m opwor.block`` (the steps above) on the committed Liberty of each corner and the SPEF of the routed block, with the wide gates at the sizes of the wide-gate study (the views committed with this page). The timing script found 91 endpoints, all constrained. The worst path from a hit to ANY_N runs through ``u_or1`` and ``u_nor`` at both corners, from HIT10 on input A2:
 
 ==================================  ===========  ===========
 Point of the path                   tt (ns)      ss (ns)
 ==================================  ===========  ===========
 HIT rises at the port               0.0000       0.0000
-``u_or3`` input                     0.0004       0.0004
-``u_or3/Y`` rises                   0.1413       0.2043
-``u_nor/A3``                        0.1435       0.2065
-``u_nor/Y`` falls                   0.2892       0.4492
-ANY_N falls at the port             0.2947       0.4547
+``u_or1`` input                     0.0006       0.0006
+``u_or1/Y`` rises                   0.1176       0.1670
+``u_nor/A1``                        0.1201       0.1695
+``u_nor/Y`` falls                   0.2549       0.3931
+ANY_N falls at the port             0.2604       0.3987
 ==================================  ===========  ===========
 
 The chain in ngspice, at tt, from ``build/block/chain_tt/chain.txt``:
@@ -107,17 +107,19 @@ The chain in ngspice, at tt, from ``build/block/chain_tt/chain.txt``:
 =========================================  ==========
 Figure                                     Value
 =========================================  ==========
-Wire on ``any3`` (lumped)                  16.59 fF
+Wire on ``any1`` (lumped)                  16.54 fF
 Wire on ANY_N (lumped)                     12.52 fF
 Load on ANY_N (SDC)                        20 fF
-HIT30 to ``u_or3/Y``, STA                  0.1413 ns
-HIT30 to ``u_or3/Y``, ngspice              0.1382 ns
-HIT30 to ANY_N falling, STA                0.2947 ns
-HIT30 to ANY_N falling, ngspice            0.2948 ns
-STA over ngspice                           1.000
+HIT10 to ``u_or1/Y``, STA                  0.1176 ns
+HIT10 to ``u_or1/Y``, ngspice              0.1158 ns
+HIT10 to ANY_N falling, STA                0.2604 ns
+HIT10 to ANY_N falling, ngspice            0.2589 ns
+STA over ngspice                           1.006
 =========================================  ==========
 
-STA and ngspice agree to 0.1 ps on the whole path, well within the 15% that the chain allows, and both see ANY_N fall. The chain leaves out the wires' resistance and grounds the coupling between nets, which the SPEF holds, and it drives the domino OR's input directly, without the HIT30 wire. Each stage takes about half of the path, so a factor of 2 on either stage moves the path by more than 15%.
+Before the wide gates were resized, the worst hit path (from HIT30 through ``u_or3``) took 0.2947 ns at tt and 0.4547 ns at ss (commit 7abb38b).
+
+STA and ngspice agree to 1.5 ps on the whole path, well within the 15% that the chain allows, and both see ANY_N fall. The chain leaves out the wires' resistance and grounds the coupling between nets, which the SPEF holds, and it drives the domino OR's input directly, without the HIT10 wire. Each stage takes about half of the path, so a factor of 2 on either stage moves the path by more than 15%.
 
 Area
 ----

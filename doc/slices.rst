@@ -71,7 +71,7 @@ Evaluate, foot, precharge, pull-up, pull-down (um)  Worse edge tt  Worse edge ss
 1.0, 2.4, 2 x 0.6, 2 x 1.3, 2 x 0.6                 201.6 ps       306.5 ps       165 ps
 ==================================================  =============  =============  =============
 
-The last row holds the sizes drawn before this sweep, with the foot at 2.4 um in place of 2.0 um and the keeper at 0.3 um. A wider evaluate tree still helps in the driven figure up to 1.4 um, and beyond that its input capacitance and the diffusion on X take back what its current gives. Only a wider foot and a wider pull-up would gain more. A foot of 4 um needs two fingers, and in this slice the second finger's F or PCLK must then cross the F strap or the X strap, and a pull-up finger above about 2.8 um leaves the PMOS band. Both are left out, and the drawn sizes lie within 1% of the best point that fits. The keeper was cut from 0.5 um to 0.3 um, which gains 3 ps and keeps X above 99.9% of VDD in the hold bench at ss.
+The deck ranks sizes and reads slower than the extracted cell. For the drawn sizes it gives 188.7 ps at tt where the wide-gate study measures 170.0 ps on the extracted netlist. The deck's lumped wiring to VSS is the likely cause, not checked by a run. The last row holds the sizes drawn before this sweep, with the foot at 2.4 um in place of 2.0 um and the keeper at 0.3 um. A wider evaluate tree still helps in the driven figure up to 1.4 um, and beyond that its input capacitance and the diffusion on X take back what its current gives. Only a wider foot and a wider pull-up would gain more. A foot of 4 um needs two fingers, and in this slice the second finger's F or PCLK must then cross the F strap or the X strap, and a pull-up finger above about 2.8 um leaves the PMOS band. Both are left out, and the drawn sizes lie within 1% of the best point that fits. The keeper was cut from 0.5 um to 0.3 um, which gains 3 ps and keeps X above 99.9% of VDD in the hold bench at ss.
 
 The deck also sweeps the compound form, two four-input dynamic nodes with one foot into a NAND2, on the same grid, with each node's wiring taken as 2.4 fF and each series pull-down of the NAND2 twice the inverter's width. Its Y rises through one PMOS as the single node's does, but falls through two NMOS in series when PCLK falls. At the foot that fits, its best worse edge is 189.1 ps at tt against 187.1 ps for the single node, and with every PCLK-to-Y fall held under 170 ps its best rise is 222.0 ps against 188.7 ps. Only with the fall let out past 230 ps does its rise gain 1% to 3% on the single node's. The compound form therefore does not beat the single eight-input node in the driven figure, and it is not drawn.
 

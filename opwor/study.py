@@ -911,15 +911,17 @@ def pair_rows(pair, figures, ratio):
 
     # energies
     energy = lambda side, name: at(side["energy"][name], 1e15, 2)
-    rows.append(["Supply energy a cycle (fJ)", energy(own, "supply_energy"), energy(kit, "supply_energy"), ""])
+    rows.append(["Supply energy a cycle (fJ)", energy(own, "supply_energy"), energy(kit, "supply_energy"),
+                 quotient(own["energy"]["supply_energy"], kit["energy"]["supply_energy"])])
     if pair == "domino":
         rows.append(["PCLK driver energy a cycle (fJ)", energy(own, "clock_driver_energy"), "", ""])
     rows += [["Input driver energy a cycle (fJ)", energy(own, "input_driver_energy"),
-              energy(kit, "input_driver_energy"), ""],
+              energy(kit, "input_driver_energy"),
+              quotient(own["energy"]["input_driver_energy"], kit["energy"]["input_driver_energy"])],
              ["Energy a cycle, in all (fJ)", energy(own, "total_energy"), energy(kit, "total_energy"),
               f"{ratio['energy']:.3f}"],
              ["Idle cycle supply energy (fJ)", energy(own, "idle_supply_energy"), energy(kit, "idle_supply_energy"),
-              ""]]
+              quotient(own["energy"]["idle_supply_energy"], kit["energy"]["idle_supply_energy"])]]
 
     # capacitances
     rows.append(["Input capacitance (fF)", at(own["capacitance"]["input"], 1e15, 2),
@@ -931,8 +933,16 @@ def pair_rows(pair, figures, ratio):
     partner = {"clock_low": "low", "clock_high": "low", "clock_high_one": "one", "on_low": "low", "on_one": "one"}
     for key, label, _, _ in PAIRS[pair][0].static:
         theirs = current(kit["static"][partner[key]]) if key in partner else ""
-        rows.append([f"Supply current, {label}", current(own["static"][key]), theirs, ""])
+        ratio_text = quotient(own["static"][key], kit["static"][partner[key]]) if key in partner else ""
+        rows.append([f"Supply current, {label}", current(own["static"][key]), theirs, ratio_text])
     return rows
+
+
+def quotient(mine, theirs):
+    """The ratio of two figures for a table, or a dash where the kit's is too small to divide by."""
+    if abs(theirs["value"]) < 1e-18:
+        return "--"
+    return f"{mine['value'] / theirs['value']:.3g}"
 
 
 def page(study):

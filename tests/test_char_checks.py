@@ -143,8 +143,8 @@ def test_input_pin_capacitance_above_wiring(tmp_path):
         assert wiring < figures[f"{edge}_capacitance"] < wiring + oxide
 
 
-@pytest.mark.xfail(strict=True, reason="A0 fall capacitance 1.413 fF is over 3 times its 0.458 fF of wiring "
-                   "(1.374 fF); the gate's oxide alone is 2.0 fF, so the bound is too tight for this gate")
+@pytest.mark.xfail(strict=True, reason="A0 fall capacitance 1.756 fF is over 3 times its 0.424 fF of wiring "
+                   "(1.271 fF); the gate's oxide alone is 2.8 fF, so the bound is too tight for this gate")
 def test_input_pin_capacitance_within_three_times_wiring(tmp_path):
     wiring, figures = input_capacitance(tmp_path)
     for edge in ("rise", "fall"):

@@ -16,24 +16,24 @@ module opwor_domino_or8_1 (A0, A1, A2, A3, A4, A5, A6, A7, Y, PCLK, CK, RD, HCLR
 
 	// delays in ns at 0.1 ns input slew and 0.02 pF load, from opwor_typ_1p20V_25C
 	specify
-		(A0 => Y) = 0.141;
-		(A1 => Y) = 0.141;
-		(A2 => Y) = 0.141;
-		(A3 => Y) = 0.141;
-		(A4 => Y) = 0.141;
-		(A5 => Y) = 0.141;
-		(A6 => Y) = 0.141;
-		(A7 => Y) = 0.141;
-		(PCLK => Y) = (0.143, 0.188);
-		$setup(negedge A0, posedge PCLK, 0.000);
-		$setup(negedge A1, posedge PCLK, 0.000);
-		$setup(negedge A2, posedge PCLK, 0.000);
-		$setup(negedge A3, posedge PCLK, 0.000);
-		$setup(negedge A4, posedge PCLK, 0.000);
-		$setup(negedge A5, posedge PCLK, 0.000);
-		$setup(negedge A6, posedge PCLK, 0.000);
-		$setup(negedge A7, posedge PCLK, 0.000);
-		$width(negedge PCLK, 0.695);
+		(A0 => Y) = 0.117;
+		(A1 => Y) = 0.116;
+		(A2 => Y) = 0.117;
+		(A3 => Y) = 0.116;
+		(A4 => Y) = 0.117;
+		(A5 => Y) = 0.116;
+		(A6 => Y) = 0.117;
+		(A7 => Y) = 0.116;
+		(PCLK => Y) = (0.122, 0.172);
+		$setup(negedge A0, posedge PCLK, 0.024);
+		$setup(negedge A1, posedge PCLK, 0.024);
+		$setup(negedge A2, posedge PCLK, 0.024);
+		$setup(negedge A3, posedge PCLK, 0.024);
+		$setup(negedge A4, posedge PCLK, 0.024);
+		$setup(negedge A5, posedge PCLK, 0.024);
+		$setup(negedge A6, posedge PCLK, 0.024);
+		$setup(negedge A7, posedge PCLK, 0.024);
+		$width(negedge PCLK, 0.619);
 	endspecify
 
 endmodule

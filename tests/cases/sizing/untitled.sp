@@ -1,0 +1,2 @@
+r1 a 0 1k
+.end
