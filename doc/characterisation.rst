@@ -54,7 +54,7 @@ Conventions
 
 The conventions are the kit's. Delays run from 50% to 50% of the supply and transitions from 20% to 80%. Every input edge is a straight ramp whose 20% to 80% time is the table's slew, so the full ramp lasts the slew divided by 0.6. Time is in ns, capacitance in pF, energy in pJ and leakage in nW. The maximum time step of every transient is a twentieth of the fastest input slew of that run and at most 5 ps, and it is given to ngspice as the maximum step, never left to the print step. Every deck runs in its own worker folder with one ngspice thread, and each corner runs as many decks at once as the machine has cores. The corners run at the same time, so that one corner's decks fill the cores that the other leaves idle between the steps of its searches. The results do not depend on this order.
 
-A measurement fails, and no result file is written, when ngspice reports an error anywhere in its output, when a waveform file is missing, garbled or ends before its run, when an output is not settled on a rail at the start and end of its window, or when a figure lies outside the range that its unit allows. The range check catches a value in seconds or picoseconds where nanoseconds belong, and in farads or femtofarads where picofarads belong. An input's internal energy is checked in its two parts, the energy drawn from VDD and the static energy taken out, each against the energy range. A ratioed cell's internal energy can itself lie well below zero at a slow slew, because its static current changes along the ramp while the split charges the whole ramp at the levels before and after. The pseudo-NMOS NOR's EN_N gives -0.104 pJ at a 1 ns slew at tt, rising and falling alike.
+A measurement fails, and no result file is written, when ngspice reports an error anywhere in its output, when a waveform file is missing, garbled or ends before its run, when an output is not settled on a rail at the start and end of its window, or when a figure lies outside the range that its unit allows. The range check catches a value in seconds or picoseconds where nanoseconds belong, and in farads or femtofarads where picofarads belong. An input's internal energy is checked in its two parts, the energy drawn from VDD and the static energy taken out, each against the energy range. A ratioed cell's internal energy can itself lie well below zero at a slow slew, because its static current changes along the ramp while the split charges the whole ramp at the levels before and after. The pseudo-NMOS NOR's EN_N gives -0.109 pJ rising and -0.106 pJ falling at a 1 ns slew at tt.
 
 What is measured
 ----------------
@@ -163,29 +163,29 @@ The slowest side state of the PCLK rise is a single high input, and of the PCLK 
      - tt
      - ss
    * - A0 to Y, rising (ps)
-     - 91.5
-     - 163.2
+     - 89.9
+     - 161.5
    * - A0 to Y, falling (ps)
-     - 186.7
-     - 258.8
+     - 185.7
+     - 256.8
    * - EN_N to Y, rising (ps)
-     - 208.1
-     - 296.7
+     - 207.2
+     - 295.5
    * - EN_N to Y, falling (ps)
-     - 155.7
-     - 220.9
+     - 153.0
+     - 217.1
    * - A0 to Y energy, Y rising and falling (fJ)
-     - 22.9, 2.1
-     - 20.4, 3.9
+     - 21.2, 0.7
+     - 19.2, 3.0
    * - A0 capacitance (fF)
      - 2.19
      - 2.09
    * - EN_N capacitance (fF)
-     - 5.44
-     - 5.30
+     - 5.49
+     - 5.35
    * - Static power over the 512 states, least to most (nW)
-     - 0.37 to 240,913
-     - 1.97 to 124,305
+     - 0.36 to 253,396
+     - 1.87 to 130,688
 
 Each input's arc has one side state, every other input low. EN_N is slow to raise Y because it turns the pull-up on from off, where an input only releases a pull-down. The 255 states with EN_N low and an input high draw the static current, and the others leakage only.
 

@@ -99,11 +99,11 @@ While EN_N is low and an input is high, the pull-up and that input's pull-down c
 =======  ===========  ==========================================
 Device   Size (um)    Role
 =======  ===========  ==========================================
-XP0      0.95 / 0.13  Pull-up of RATIO, on while EN_N is low
+XP0      1.0 / 0.13   Pull-up of RATIO, on while EN_N is low
 XN0-7    1.4 / 0.13   Pull-downs of RATIO, one per input
 XN8      1.4 / 0.13   Holds RATIO low while EN_N is high
 XP1      2.0 / 0.13   First inverter, pull-up
-XN9      2.0 / 0.13   First inverter, pull-down, the NMOS that RATIO drives
+XN9      1.6 / 0.13   First inverter, pull-down, the NMOS that RATIO drives
 XP2      2.6 / 0.13   Output inverter, pull-up
 XN10     1.6 / 0.13   Output inverter, pull-down
 =======  ===========  ==========================================
@@ -118,20 +118,21 @@ The sizing deck ``cells/opwor_pseudo_nor8_1/sizing.sp`` holds the schematic with
 Pull-down, pull-up, XN9, XP1, XN10, XP2 (um)         tt fall / rise (ps)   ss fall / rise (ps)   ff margin  EN_N low
 ===================================================  ====================  ====================  =========  =========
 0.8, 0.45, 1.0, 2.0, 1.6, 2.6 (sizes before)         200.6 / 258.6         307.4 / 397.2         89.5 mV    93.9 uA
-1.4, 0.95, 2.0, 2.0, 1.6, 2.6 (drawn)                201.7 / 205.5         307.7 / 308.8         59.1 mV    196.9 uA
+1.4, 1.0, 1.6, 2.0, 1.6, 2.6 (drawn)                 200.0 / 204.5         305.2 / 307.5         52.2 mV    206.8 uA
+1.4, 0.95, 2.0, 2.0, 1.6, 2.6                        201.7 / 205.5         307.7 / 308.8         59.1 mV    196.9 uA
 1.4, 1.0, 1.6, 2.0, 1.6, 3.0                         202.0 / 201.8         308.4 / 303.2         52.2 mV    206.8 uA
 1.4, 1.05, 2.0, 2.5, 2.0, 3.0                        197.0 / 200.1         300.8 / 300.3         39.5 mV    --
 ===================================================  ====================  ====================  =========  =========
 
-A wider pull-up cuts Y's rise, and a wider pull-down lets the pull-up grow within the ff margin. The third row is 3.5 ps faster on its worse edge than the drawn sizes, with 2.2 mV of ff margin left, and needs XP2 wider than the PMOS band of the output inverter's column. The fourth is faster still but misses the 50 mV margin at ff. The drawn sizes keep 9.1 mV of margin at ff for those 3.5 ps. Wider pull-downs, which need the input pads moved, reach 189.7 ps (1.6 um with a 1.15 um pull-up) and 186.2 ps (1.8 um with 1.3 um) in the deck, with 53.5 mV to 57 mV at ff.
+A wider pull-up cuts Y's rise, and a wider pull-down lets the pull-up grow within the ff margin. The drawn sizes give the lowest worse edge of every point that fits the slice and keeps 50 mV at ff, with 2.2 mV of ff margin to spare. The second row gives up 1.0 ps for 6.9 mV more ff margin. The third row is 2.5 ps faster than the drawn sizes, but needs XP2 wider than the PMOS band of the output inverter's column, and the fourth misses the 50 mV margin at ff. Wider pull-downs, which need the input pads moved, reach 189.7 ps (1.6 um with a 1.15 um pull-up) and 186.2 ps (1.8 um with 1.3 um) in the deck, with 53.5 mV to 57 mV at ff. Extracted, the drawn cell keeps 52.2 mV at ff (below), as the deck gave.
 
 The guide Wide gates against kit-cell trees compares the drawn gate with two ``sg13g2_or4_1`` into an ``sg13g2_nor4_1`` after extraction.
 
-The price is the ratioed current. With EN_N low and one input high, the gate draws 196.9 uA at tt, over the 100 uA stretch row ``static_on``, because every point whose pull-up is wide enough to beat the sizes before draws more than 100 uA. The stretch row is reported and gates nothing, and the current flows only while the gate is enabled and an input is high.
+The price is the ratioed current. With EN_N low and one input high, the gate draws 206.8 uA at tt, over the 100 uA stretch row ``static_on``, because every point whose pull-up is wide enough to beat the sizes before draws more than 100 uA. The stretch row is reported and gates nothing, and the current flows only while the gate is enabled and an input is high.
 
 Two benches prove the ratioed node. Both are commands of ``python -m opwor.proof`` that ``signoff run`` calls at each corner on the extracted netlist:
 
-* ``ratio`` runs ``benches/ratio.sp``, which holds EN_N low and drives each input high in turn with the others low, and reads the level of RATIO from an operating point. It then finds the NMOS that RATIO drives in the extracted netlist (XN9, 2.0 / 0.13) and sweeps the gate of a copy of it, with the corner's supply from drain to source, to the gate voltage at which it carries 100 nA times its W/L. ``margin_mv`` is that threshold less the highest low level.
+* ``ratio`` runs ``benches/ratio.sp``, which holds EN_N low and drives each input high in turn with the others low, and reads the level of RATIO from an operating point. It then finds the NMOS that RATIO drives in the extracted netlist (XN9, 1.6 / 0.13) and sweeps the gate of a copy of it, with the corner's supply from drain to source, to the gate voltage at which it carries 100 nA times its W/L. ``margin_mv`` is that threshold less the highest low level.
 * ``static`` runs ``benches/static.sp``, which reads the supply current in all 256 input states with EN_N high and with each input high in turn with EN_N low. ``idd_off_na`` and ``idd_on_ua`` are the largest of each set.
 
 These figures come from ``signoff sim signoff/opwor.toml ratio static`` on the extracted netlist, the same benches that ``signoff run`` (check spec) judges:
@@ -139,8 +140,8 @@ These figures come from ``signoff sim signoff/opwor.toml ratio static`` on the e
 ========  ==================  ===============  ===========  ==================  =================
 Corner    Highest RATIO (mV)  Threshold (mV)   Margin (mV)  EN_N high (nA)      EN_N low (uA)
 ========  ==================  ===============  ===========  ==================  =================
-tt        107.1               369.0            262.0        0.27                196.9
-ss        95.1                352.8            257.7        1.82                112.9
+tt        113.5               372.4            258.9        0.25                206.8
+ss        100.9               356.8            255.9        1.72                118.6
 ========  ==================  ===============  ===========  ==================  =================
 
 Every input gives the same low level, because the eight pull-downs are drawn alike. The bench ``ratio_skew`` (``python -m opwor.proof corners``) runs the same ratio proof at the kit's skewed and fast MOS sections, 125 C and 1.20 V, which the specification's corners leave out, and signoff judges its margins against the project's rows ``ratio_low_sf``, ``ratio_low_fs`` and ``ratio_low_ff`` with the same 50 mV minimum. These margins come from ``python -m opwor.proof corners`` on the extracted netlist:
@@ -148,9 +149,9 @@ Every input gives the same low level, because the eight pull-downs are drawn ali
 ========  ========================  ===========
 Process   Meaning                   Margin (mV)
 ========  ========================  ===========
-sf        slow NMOS, fast PMOS      159.4
-fs        fast NMOS, slow PMOS      140.9
-ff        fast NMOS, fast PMOS      59.1
+sf        slow NMOS, fast PMOS      152.8
+fs        fast NMOS, slow PMOS      137.8
+ff        fast NMOS, fast PMOS      52.2
 ========  ========================  ===========
 
 With the pull-up widened to 2.8 um, which the fault ``pullup_widened`` does in a copy of the project, RATIO sits at 527 mV at tt and 517 mV at ss (``signoff sim signoff/opwor.toml ratio`` in a patched copy), above the threshold, and signoff's faults check finds that ``ratio_low`` fails.

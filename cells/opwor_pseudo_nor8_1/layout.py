@@ -13,8 +13,8 @@ BUFFER = 9.80           # first inverter gate
 OUTPUT = 12.705         # output inverter gate
 
 W_PULL_DOWN = 1.4
-W_PULL_UP = 0.95
-W_FIRST_DOWN = 2.0
+W_PULL_UP = 1.0
+W_FIRST_DOWN = 1.6
 W_FIRST_UP = 2.0
 W_LAST_DOWN = 1.6
 W_LAST_UP = 2.6
