@@ -124,7 +124,7 @@ Pull-down, pull-up, XN9, XP1, XN10, XP2 (um)         tt fall / rise (ps)   ss fa
 1.4, 1.05, 2.0, 2.5, 2.0, 3.0                        197.0 / 200.1         300.8 / 300.3         39.5 mV    --
 ===================================================  ====================  ====================  =========  =========
 
-A wider pull-up cuts Y's rise, and a wider pull-down lets the pull-up grow within the ff margin. The drawn sizes give the lowest worse edge of every point that fits the slice and keeps 50 mV at ff, with 2.2 mV of ff margin to spare. The second row gives up 1.0 ps for 6.9 mV more ff margin. The third row is 2.5 ps faster than the drawn sizes, but needs XP2 wider than the PMOS band of the output inverter's column, and the fourth misses the 50 mV margin at ff. Wider pull-downs, which need the input pads moved, reach 189.7 ps (1.6 um with a 1.15 um pull-up) and 186.2 ps (1.8 um with 1.3 um) in the deck, with 53.5 mV to 57 mV at ff. Extracted, the drawn cell keeps 52.2 mV at ff (below), as the deck gave.
+A wider pull-up cuts Y's rise, and a wider pull-down lets the pull-up grow within the ff margin. The drawn sizes give the lowest worse edge of every point that fits the slice and keeps 50 mV at ff, with 2.2 mV of ff margin to spare. The second row gives up 1.0 ps for 6.9 mV more ff margin. The third row is 2.5 ps faster than the drawn sizes, but needs XP2 wider than the PMOS band of the output inverter's column, and the fourth misses the 50 mV margin at ff. Wider pull-downs, which need the input pads moved, reach 189.7 ps (1.6 um with a 1.15 um pull-up) and 186.2 ps (1.8 um with 1.3 um) in the deck, with 53.5 mV to 57 mV at ff. The deck keeps XN8 at 0.8 um, while the drawn XN8 shares the pull-downs' strip and so is 1.4 um wide. Extracted, the drawn cell keeps 52.2 mV at ff (below), as the deck gave.
 
 The guide Wide gates against kit-cell trees compares the drawn gate with two ``sg13g2_or4_1`` into an ``sg13g2_nor4_1`` after extraction.
 

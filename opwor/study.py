@@ -118,7 +118,7 @@ def one_high(prefix, extra=()):
 
 DOMINO_SIDE = Side(
     name="domino", own=True, cells=(DOMINO,),
-    input_rise=2e-9, input_fall=3e-9,
+    input_rise=2e-9, input_fall=4.2e-9,
     clock=((1e-9, True), (4e-9, False), (5e-9, True), (8e-9, False)),
     arcs=(Arc("rise", "input", True, 2e-9), Arc("fall", "clock", False, 4e-9)),
     levels=(("before", 1e-9, False), ("fired", 2.95e-9, True), ("held", 3.95e-9, True), ("after", 4.95e-9, False),
@@ -1026,8 +1026,8 @@ def page(study):
                   ["Driven mode", "the PWL source into an extracted sg13g2_buf_1 on its own supply"],
                   ["Delay", "from the PWL source's 50% point to Y's 50% point"],
                   ["Other inputs", "at VSS"],
-                  ["Domino schedule", "PCLK rises at 1 ns, the input rises at 2 ns and falls at 3 ns, PCLK falls at "
-                                      "4 ns, then one idle PCLK cycle from 5 ns"],
+                  ["Domino schedule", "PCLK rises at 1 ns, the input rises at 2 ns, PCLK falls at 4 ns, the input "
+                                      "falls at 4.2 ns while PCLK is low, then one idle PCLK cycle from 5 ns"],
                   ["Tree and NOR schedule", "the input rises at 1 ns and falls at 3 ns, then an idle cycle from 5 ns"],
                   ["Energy windows", "firing cycle 1 ns to 5 ns, idle cycle 5 ns to 9 ns, ramp mode only"],
                   ["Input capacitance", "charge from the input source over 0.8 ns from each edge's start, over vdd"],
