@@ -43,6 +43,14 @@ def rc_deck(name, threshold):
     ])
 
 
+@pytest.fixture
+def driver(monkeypatch):
+    """A stand-in for the extracted kit buffer, which only make study extracts; the RC decks do not use it."""
+    path = deck("driver", ["* stand-in driver", ".subckt sg13g2_buf_1 X A VDD VSS", "r1 A X 1k", ".ends"])
+    monkeypatch.setattr(sizing, "DRIVER", path)
+    return path
+
+
 def kit():
     root = os.environ.get("PDK_ROOT")
     if not root:
@@ -50,7 +58,7 @@ def kit():
     return root
 
 
-def test_rc_points():
+def test_rc_points(driver):
     corner = corners.load()["tt"]
     path = rc_deck("rc", 0.5)
     lines = sizing.run("case", path, corner, kit())
@@ -63,7 +71,7 @@ def test_rc_points():
     assert second == pytest.approx(0.05e-9 + 2e-9 * 0.6931, rel=0.02)
 
 
-def test_failed_measure_refused():
+def test_failed_measure_refused(driver):
     corner = corners.load()["tt"]
     path = rc_deck("rc_unreached", 1.01)
     with pytest.raises(sizing.SizingError) as caught:
@@ -72,7 +80,7 @@ def test_failed_measure_refused():
     assert "rc_unreached" in str(caught.value)
 
 
-def test_no_points_refused():
+def test_no_points_refused(driver):
     corner = corners.load()["tt"]
     path = deck("silent", ["* silent, prints no point", "r1 a 0 1k", ".op", ".end"])
     with pytest.raises(sizing.SizingError, match="no sweep point"):
