@@ -34,3 +34,21 @@ def subckt_ports(path, name):
         if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == name:
             return [word for word in words[2:] if "=" not in word]
     raise NetlistError(f"{path}: no .subckt {name}")
+
+
+def subckt_lines(text, cell):
+    """The element lines of .subckt cell, continuation lines joined, comments left out and spaces about '=' closed."""
+    text = re.sub(r"\n[ \t]*\+", " ", text)
+    inside, lines = False, []
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1 and words[1].lower() == cell.lower():
+            inside = True
+        elif keyword == ".ends" and inside:
+            return lines
+        elif inside:
+            lines.append(re.sub(r"\s*=\s*", "=", line.strip()))
+    raise NetlistError(f"no complete .subckt {cell}")

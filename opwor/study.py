@@ -605,34 +605,30 @@ def devices(path, cell):
 
     A device of ng fingers counts as ng transistors. The kit's w is already the width of all fingers, so
     ng does not scale it."""
-    text = re.sub(r"\n[ \t]*\+", " ", Path(path).read_text())
-    inside, count, width = False, 0, 0.0
-    for line in text.splitlines():
+    try:
+        lines = netlist_reader.subckt_lines(Path(path).read_text(), cell)
+    except netlist_reader.NetlistError as error:
+        raise StudyError(f"{path}: {error}") from None
+    count, width = 0, 0.0
+    for line in lines:
         words = line.split()
-        if not words or words[0].startswith("*"):
+        positional = [word for word in words if "=" not in word]
+        if words[0][0].lower() not in "xm" or positional[-1].lower() not in MODELS:
             continue
-        keyword = words[0].lower()
-        if keyword == ".subckt" and len(words) > 1 and words[1].lower() == cell.lower():
-            inside = True
-        elif keyword == ".ends" and inside:
-            if count == 0:
-                raise StudyError(f"{path}: {cell} has no {' or '.join(MODELS)}")
-            return count, width
-        elif inside and keyword[0] in "xm":
-            positional = [word for word in words if "=" not in word]
-            if positional[-1].lower() not in MODELS:
-                continue
-            values = dict(word.lower().split("=", 1) for word in re.sub(r"\s*=\s*", "=", line).split() if "=" in word)
-            if "w" not in values:
-                raise StudyError(f"{path}: {words[0]} of {cell} has no w")
-            try:
-                multiplier = netlist_reader.number(values.get("m", "1"))
-                fingers = netlist_reader.number(values.get("ng", "1"))
-                count += round(multiplier * fingers)
-                width += multiplier * netlist_reader.number(values["w"])
-            except netlist_reader.NetlistError as error:
-                raise StudyError(f"{path}: {words[0]} of {cell}: {error}") from None
-    raise StudyError(f"{path}: no complete .subckt {cell}")
+        values = dict(word.lower().split("=", 1) for word in words if "=" in word)
+        if "w" not in values:
+            raise StudyError(f"{path}: {words[0]} of {cell} has no w")
+        try:
+            multiplier = netlist_reader.number(values.get("m", "1"))
+            fingers = netlist_reader.number(values.get("ng", "1"))
+            gate_width = netlist_reader.number(values["w"])
+        except netlist_reader.NetlistError as error:
+            raise StudyError(f"{path}: {words[0]} of {cell}: {error}") from None
+        count += round(multiplier * fingers)
+        width += multiplier * gate_width
+    if count == 0:
+        raise StudyError(f"{path}: {cell} has no {' or '.join(MODELS)}")
+    return count, width
 
 
 # area

@@ -758,6 +758,7 @@ def test_liberty_check_truncated_table():
 
 def ratioed_result():
     data = result()
+    data["kind"] = "ratioed"
     data["pins"]["A"].update(energy_slews=[0.02, 0.1],
                              energies=[{"when": "", "rise_energy": [-0.0004, -0.002], "fall_energy": [0.0001, -0.0015],
                                         "rise_drawn": [0.0001, 0.003], "fall_drawn": [0.0006, 0.004]}])
@@ -815,6 +816,17 @@ def test_internal_energy_of_a_ratioed_pin():
     assert units.internal_energy(0.2, 0.1, "edge") == 0.2
     refused(UnitError, lambda: units.internal_energy(-0.2, -0.1001, "edge"), "drawn from VDD")
     refused(UnitError, lambda: units.internal_energy(0.0, 10.0001, "edge"), "drawn from VDD")
+
+    # any other cell keeps the whole-value bound, however much static energy is taken out
+    assert units.pin_energy(-0.1039, 0.2805, True, "EN_N rise") == -0.1039
+    assert units.pin_energy(-0.1, 0.2805, False, "A rise") == -0.1
+    refused(UnitError, lambda: units.pin_energy(-0.1001, 0.2805, False, "A rise"), "A rise", "check the unit")
+    data = result()
+    data["pins"]["A"]["energies"][0].update(rise_energy=-0.1039, rise_drawn=0.2805)
+    refused(UnitError, lambda: liberty.check(data, TT, "fake_nand.json"), "rise_energy", "check the unit")
+    data["kind"] = "ratioed"
+    liberty.check(data, TT, "fake_nand.json")
+    print("units: only a ratioed cell's pin energy is judged in its parts")
 
     # a slip to fJ in either figure fails
     refused(UnitError, lambda: units.internal_energy(-103.9, 280.5, "edge"), "check the unit")

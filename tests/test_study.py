@@ -133,15 +133,21 @@ def test_devices_sum_fingers():
 
 # simulations against decks of their own
 
+# the domino OR's kit tree with A0 as its only live input, as each second deck writes it
+TREE = [
+    "xlow n0 a0 0 0 0 vdd 0 sg13g2_nor4_1",
+    "xhigh n1 0 0 0 0 vdd 0 sg13g2_nor4_1",
+    "xout y n0 n1 vdd 0 sg13g2_nand2_1",
+    "cload y 0 20f",
+    "vsupply vdd 0 {vdd}",
+]
+
+
 def test_delay_against_hand_deck(typical_run, tree_ramp):
     setup, _, folder = typical_run
     case = write_case(CASES, "tree_delay.sp", [
         "* Kit tree of the domino OR, A0 at the pin, delays by hand",
-        "xlow n0 a0 0 0 0 vdd 0 sg13g2_nor4_1",
-        "xhigh n1 0 0 0 0 vdd 0 sg13g2_nor4_1",
-        "xout y n0 n1 vdd 0 sg13g2_nand2_1",
-        "cload y 0 20f",
-        "vsupply vdd 0 {vdd}",
+        *TREE,
         "",
         "* 100 ps from 20% to 80% is 166.67 ps from rail to rail",
         "va0 a0 0 pwl(0 0 0.5n 0 0.66667n {vdd} 2.5n {vdd} 2.66667n 0)",
@@ -161,11 +167,7 @@ def test_energy_against_integrator(typical_run, tree_ramp):
     setup, _, folder = typical_run
     case = write_case(CASES, "tree_energy.sp", [
         "* Kit tree of the domino OR, supply charge integrated on a capacitor",
-        "xlow n0 a0 0 0 0 vdd 0 sg13g2_nor4_1",
-        "xhigh n1 0 0 0 0 vdd 0 sg13g2_nor4_1",
-        "xout y n0 n1 vdd 0 sg13g2_nand2_1",
-        "cload y 0 20f",
-        "vsupply vdd 0 {vdd}",
+        *TREE,
         "va0 a0 0 pwl(0 0 1n 0 1.16667n {vdd} 3n {vdd} 3.16667n 0)",
         "",
         "* The supply's current, copied into 1 pF, leaves the delivered charge as a voltage.",
@@ -188,11 +190,7 @@ def test_capacitance_against_known_capacitor(typical_run, tree_ramp):
     setup, _, folder = typical_run
     case = write_case(CASES, "tree_capacitance.sp", [
         "* Kit tree of the domino OR, charge into A0 and into a known 10 fF, each on an integrator",
-        "xlow n0 a0 0 0 0 vdd 0 sg13g2_nor4_1",
-        "xhigh n1 0 0 0 0 vdd 0 sg13g2_nor4_1",
-        "xout y n0 n1 vdd 0 sg13g2_nand2_1",
-        "cload y 0 20f",
-        "vsupply vdd 0 {vdd}",
+        *TREE,
         "va0 a0 0 pwl(0 0 1n 0 1.16667n {vdd} 3n {vdd} 3.16667n 0)",
         "vknown known 0 pwl(0 0 1n 0 1.16667n {vdd} 3n {vdd} 3.16667n 0)",
         "cknown known 0 10f",

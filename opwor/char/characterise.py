@@ -371,8 +371,8 @@ class PinPlan:
         self.states = pin_states(cell, pin)
 
         # A ratioed cell's static current flows while an input ramps, so its pin energy grows with the slew.
-        ratioed = cell.kind == "ratioed" and pin in cell.used
-        self.slews = [slew * NS for slew in cell.slews] if ratioed else [NOMINAL_SLEW]
+        self.ratioed = cell.kind == "ratioed" and pin in cell.used
+        self.slews = [slew * NS for slew in cell.slews] if self.ratioed else [NOMINAL_SLEW]
         self.results = {}
 
     def jobs(self):
@@ -406,10 +406,10 @@ class PinPlan:
                 fall = measure.pin(wave, run.edges[1], vdd, f"{pin} fall")
                 if number == 0 and step == middle:
                     capacitance = (rise["capacitance"], fall["capacitance"])
-                rises.append(units.internal_energy(rise["energy"] / PJ, rise["drawn"] / PJ,
-                                                   f"{pin} rise energy when {when}"))
-                falls.append(units.internal_energy(fall["energy"] / PJ, fall["drawn"] / PJ,
-                                                   f"{pin} fall energy when {when}"))
+                rises.append(units.pin_energy(rise["energy"] / PJ, rise["drawn"] / PJ, self.ratioed,
+                                              f"{pin} rise energy when {when}"))
+                falls.append(units.pin_energy(fall["energy"] / PJ, fall["drawn"] / PJ, self.ratioed,
+                                              f"{pin} fall energy when {when}"))
                 drawn["rise"].append(rise["drawn"] / PJ)
                 drawn["fall"].append(fall["drawn"] / PJ)
 

@@ -49,20 +49,18 @@ def check(cell, corner, path):
         for key in ("rise_capacitance", "fall_capacitance"):
             units.check(pin[key], "capacitance", f"{cell['cell']} {name} {key}")
         slews = pin.get("energy_slews")
+        ratioed = cell.get("kind") == "ratioed"
         for energy in pin["energies"]:
             for edge in ("rise", "fall"):
                 what = f"{cell['cell']} {name} {edge}_energy"
                 values, drawn = energy[f"{edge}_energy"], energy[f"{edge}_drawn"]
                 if not slews:
-                    units.internal_energy(values, drawn, what)
+                    units.pin_energy(values, drawn, ratioed, what)
                     continue
                 for series in (values, drawn):
-                    if not isinstance(series, list) or not series:
-                        raise units.UnitError(f"{what}: the table is empty or not a list of rows")
-                    if len(series) != len(slews):
-                        raise units.UnitError(f"{what}: rows of [{len(series)}] values do not fill a 1 by {len(slews)} table")
+                    units.check_shape([series], what, (1, len(slews)))
                 for value, supply in zip(values, drawn):
-                    units.internal_energy(value, supply, what)
+                    units.pin_energy(value, supply, ratioed, what)
     shape = (len(cell["slews"]), len(cell["loads"]))
     for arc in cell["arcs"]:
         for edge in ("rise", "fall"):

@@ -47,13 +47,21 @@ def static_current(wave, at_start, edge):
     return -mean(wave.time, wave["i(vvdd)"], low, high)
 
 
-def supply_energy(wave, edge, vdd, middle, parts=False):
-    """Energy from VDD over the edge's window, less the static current of the states before and after; with
-    parts, also the energy drawn before that subtraction."""
-    drawn = -integral(wave.time, wave["i(vvdd)"], edge.start, edge.end) * vdd
+def drawn_energy(wave, edge, vdd):
+    """Energy from VDD over the edge's window."""
+    return -integral(wave.time, wave["i(vvdd)"], edge.start, edge.end) * vdd
+
+
+def static_energy(wave, edge, vdd, middle):
+    """The static current of the state before the edge up to middle, and of the state after it from there."""
     before = static_current(wave, True, edge) * vdd * (middle - edge.start)
     after = static_current(wave, False, edge) * vdd * (edge.end - middle)
-    return (drawn - before - after, drawn) if parts else drawn - before - after
+    return before + after
+
+
+def supply_energy(wave, edge, vdd, middle):
+    """Energy from VDD over the edge's window, less the static current of the states before and after."""
+    return drawn_energy(wave, edge, vdd) - static_energy(wave, edge, vdd, middle)
 
 
 def arc(wave, edge, vdd, load, what, ratioed=False):
@@ -100,7 +108,8 @@ def pin(wave, edge, vdd, what):
         if not edge.rising:
             charge = -charge
         middle = crossing(wave.time, wave[f"v({name})"], DELAY_LEVEL * vdd, edge.rising, edge.start)
-        energy, drawn = supply_energy(wave, edge, vdd, middle, parts=True)
+        drawn = drawn_energy(wave, edge, vdd)
+        energy = drawn - static_energy(wave, edge, vdd, middle)
     except WaveformError as error:
         raise MeasureError(f"{what}: {error}") from None
     return {"capacitance": charge / vdd, "energy": energy, "drawn": drawn}

@@ -50,13 +50,26 @@ def internal_energy(value, drawn, what):
     return float(value)
 
 
-def check_table(rows, kind, what, shape=None, clamped=False):
+def pin_energy(value, drawn, ratioed, what):
+    """An input's internal energy: judged in its parts in a ratioed cell, and as a whole in any other."""
+    if ratioed:
+        return internal_energy(value, drawn, what)
+    return check(value, "energy", what)
+
+
+def check_shape(rows, what, shape=None):
+    """Refuse a table that is empty, not a list of rows, ragged, or of another shape than asked."""
     if not isinstance(rows, list) or not rows or not all(isinstance(row, list) and row for row in rows):
         raise UnitError(f"{what}: the table is empty or not a list of rows")
     if shape is not None and (len(rows), len(rows[0])) != tuple(shape) or len({len(row) for row in rows}) != 1:
         sizes = [len(row) for row in rows]
         raise UnitError(f"{what}: rows of {sizes} values do not fill a {shape[0] if shape else '?'} by "
                         f"{shape[1] if shape else '?'} table")
+    return rows
+
+
+def check_table(rows, kind, what, shape=None, clamped=False):
+    check_shape(rows, what, shape)
     flat = [value for row in rows for value in row]
     for value in flat:
         check(value, kind, what)

@@ -47,20 +47,10 @@ def number(text):
 
 def subckt_lines(text, cell):
     """The device lines of .subckt cell, continuation lines joined."""
-    text = re.sub(r"\n[ \t]*\+", " ", text)
-    inside, lines = False, []
-    for line in text.splitlines():
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        keyword = words[0].lower()
-        if keyword == ".subckt" and len(words) > 1 and words[1].lower() == cell.lower():
-            inside = True
-        elif keyword == ".ends" and inside:
-            return lines
-        elif inside:
-            lines.append(re.sub(r"\s*=\s*", "=", line.strip()))
-    raise ProofError(f"no complete .subckt {cell}")
+    try:
+        return netlist.subckt_lines(text, cell)
+    except netlist.NetlistError as error:
+        raise ProofError(str(error)) from None
 
 
 def finger(line):
