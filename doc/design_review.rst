@@ -54,7 +54,7 @@ Findings that shaped the plan
      - A bench can probe only labelled nets under a layout fault. X and RATIO had no label, so the keeper and pull-up faults crashed their benches, and a crash does not count as a catch.
      - Breaks the fault checks
      - X and RATIO carry text labels without pin shapes.
-     - For X, the ``keeper_deleted`` fault in ``signoff run signoff/opwor.toml`` (check faults). Its patch keeps the label X, the hold bench probes X under the fault, and ``domino_hold`` fails with X at 10.0% of VDD at ss and 56.0% at tt, so the fault counts as caught. For RATIO, the ``pullup_widened`` fault in the same check. Its patch widens the pull-up to 1.5 um in schematic and layout and keeps the label RATIO, the ratio bench probes RATIO in the netlist extracted from the rebuilt GDS, and ``ratio_low`` fails with RATIO at 532 mV at tt and 537 mV at ss (margins of -153 mV and -171 mV), so the fault counts as caught.
+     - For X, the ``keeper_deleted`` fault in ``signoff run signoff/opwor.toml`` (check faults). Its patch keeps the label X, the hold bench probes X under the fault, and ``domino_hold`` fails with X at 11.9% of VDD at ss and 56.0% at tt (at the sizes of the wide-gate study, ``signoff sim`` in a patched copy), so the fault counts as caught. For RATIO, the ``pullup_widened`` fault in the same check. Its patch widens the pull-up from 1.0 um to 2.8 um in schematic and layout and keeps the label RATIO, the ratio bench probes RATIO in the netlist extracted from the rebuilt GDS, and ``ratio_low`` fails with RATIO at 527 mV at tt and 517 mV at ss (margins of -154.4 mV and -160.5 mV, ``signoff sim`` in a patched copy), so the fault counts as caught.
    * - 9
      - The fault patches changed sources without rebuilding anything. signoff extracts from the built GDS, so it never judged the patched cell.
      - Breaks the fault checks
@@ -74,7 +74,7 @@ Findings that shaped the plan
      - Measured with 50 mV across the NMOS, the ratio threshold came out 74 mV to 82 mV above its value with the supply across it. A node at 397 mV then passed at ss while the NMOS that it drives carried 1.7 times its threshold current.
      - Lets a failing design pass a proof
      - The threshold is taken at 100 nA times W/L, with the corner's supply across the device.
-     - The ``ratio_low`` row in ``signoff run signoff/opwor.toml`` (check spec), whose bench takes the threshold of the extracted NMOS that RATIO drives at 100 nA times W/L with the corner's supply across it: 379.2 mV at tt and 365.5 mV at ss, margins of 286.9 mV and 283.7 mV. ``tests/test_proof.py`` compares the bench's threshold with a second ngspice measure of the same device and criterion at tt (379.230 mV against 379.228 mV, within 5 mV), and shows that a doubled W/L (408.4 mV) and 50 mV across the device (453.2 mV) both land outside that tolerance, and that the supply on the source side leaves no threshold to find. The model's own ``vth`` of PSP reads 455.4 mV at the same bias, 76 mV above the criterion by its definition, so it was not used as the reference.
+     - The ``ratio_low`` row in ``signoff run signoff/opwor.toml`` (check spec), whose bench takes the threshold of the extracted NMOS that RATIO drives at 100 nA times W/L with the corner's supply across it: 372.4 mV at tt and 356.8 mV at ss, margins of 258.9 mV and 255.9 mV, at the sizes of the wide-gate study (``signoff sim signoff/opwor.toml ratio``). ``tests/test_proof.py`` compares the bench's threshold with a second ngspice measure of the same device and criterion at tt (372.353 mV against 372.350 mV, within 5 mV), and shows that a doubled W/L (401.1 mV) and 50 mV across the device (447.1 mV) both land outside that tolerance, and that the supply on the source side leaves no threshold to find. The model's own ``vth`` of PSP reads 451.5 mV at the same bias, 79 mV above the criterion by its definition, so it was not used as the reference.
    * - 13
      - The tap and fill benches bounded rail and bus resistance. signoff extracts no resistance from a cell without transistors, so those benches had nothing, or zero, to report.
      - Breaks a check
@@ -172,7 +172,7 @@ A second reading of the plan and the specification raised five more cases. Four 
      - `Event cycle of the column block`_, with findings 9 and 10 of `Design review of these rules`_. Pending as ``plan:case:event_cycle``.
    * - 4
      - The ratio margins are run only at tt and ss, where NMOS and PMOS shift together. The case named a slow NMOS with a fast PMOS, which raises the ratioed node's low level most.
-     - The case holds for the plan, whose ratio runs cover only tt and ss. The corner that it named (``mos_sf``) is not the worst, because its slow NMOS also raises the threshold. The worst margin comes with a fast NMOS at 125 C (finding 1 of `Design review of these rules`_). On ``opwor_pseudo_nor8_1``, the bench ``ratio_skew`` gives margins of 192.4 mV at ``mos_sf``, 165.2 mV at ``mos_fs`` and 89.5 mV at ``mos_ff``, all at 125 C and 1.20 V.
+     - The case holds for the plan, whose ratio runs cover only tt and ss. The corner that it named (``mos_sf``) is not the worst, because its slow NMOS also raises the threshold. The worst margin comes with a fast NMOS at 125 C (finding 1 of `Design review of these rules`_). On ``opwor_pseudo_nor8_1`` at the sizes of the wide-gate study, the bench ``ratio_skew`` (``python -m opwor.proof corners``) gives margins of 152.8 mV at ``mos_sf``, 137.8 mV at ``mos_fs`` and 52.2 mV at ``mos_ff``, all at 125 C and 1.20 V. Before the study resized it, they were 192.4 mV, 165.2 mV and 89.5 mV.
      - Built in part
      - `Ratio margin at skewed and fast corners`_. The pseudo-NMOS NOR's margins are the project's rows ``ratio_low_sf``, ``ratio_low_fs`` and ``ratio_low_ff`` in ``signoff run signoff/opwor.toml`` (check spec). The comparator's margins and one-bit misses wait for the comparator, so ``plan:case:ratio_sf_corner`` stays pending for them.
    * - 5
