@@ -371,9 +371,14 @@ class PinPlan:
         self.states = pin_states(cell, pin)
 
         # A ratioed cell's static current flows while an input ramps, so its pin energy grows with the slew.
-        self.ratioed = cell.kind == "ratioed" and pin in cell.used
         self.slews = [slew * NS for slew in cell.slews] if self.ratioed else [NOMINAL_SLEW]
         self.results = {}
+
+    @property
+    def ratioed(self):
+        """Whether a static current flows while this input ramps."""
+        cell = self.context.cell
+        return cell.kind == "ratioed" and self.pin in cell.used
 
     def jobs(self):
         cell = self.context.cell
