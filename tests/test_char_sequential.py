@@ -18,7 +18,8 @@ from opwor.char.sequential import (
 )
 from opwor.char.units import UnitError
 from opwor.char.waveform import Waveform, WaveformError, read
-from tests.extracted_run import ROOT, built, run_case, typical, write_case
+from opwor.views import liberty_read, verilog
+from tests.extracted_run import ROOT, built, printed, run_case, typical, write_case
 
 COUNTER = "opwor_count_bit_1"
 LATCH = "opwor_hit_latch_1"
@@ -394,3 +395,71 @@ def test_garbled_netlist_fails_the_cell(tmp_path):
     assert result.returncode != 0
     assert "char: opwor_hit_latch_1 at tt:" in result.stderr + result.stdout
     assert not (tmp_path / "char" / "tt" / f"{LATCH}.json").exists(), "a failed cell must leave no result"
+
+
+# hold of SI on each edge against the committed Liberty, which signoff checks at one point only
+
+HOLD_DATA_SLEW = 0.15
+HOLD_CLOCK_SLEW = 0.02
+HOLD_LOAD = 0.01
+EARLIER = 0.030
+
+
+def liberty_hold(pin, edge):
+    """The committed tt Liberty's hold of pin moving in edge against CK, at the test's slews, in ns."""
+    library = liberty_read.load(ROOT / "lib" / verilog.TYPICAL)
+    cell = library.cells[COUNTER]
+    group = next(item for item in cell.find("pin") if item.names == [pin])
+    timing = next(item for item in group.find("timing")
+                  if item.get("related_pin") == "CK" and item.get("timing_type") == "hold_rising")
+    table = library.table(next(item for item in timing.groups if item.kind == f"{edge}_constraint"))
+    axes = dict(zip(table.variables, table.indices))
+    assert HOLD_DATA_SLEW in axes["constrained_pin_transition"], "the data slew is not a grid point"
+    assert HOLD_CLOCK_SLEW in axes["related_pin_transition"], "the clock slew is not a grid point"
+    return table.lookup({"constrained_pin_transition": HOLD_DATA_SLEW, "related_pin_transition": HOLD_CLOCK_SLEW})
+
+
+def hold_run(folder, name, stored, hold):
+    """SI moves away from the value to store, hold (ns) after CK's 50% point; returns (clock to Q in s or None,
+    Q at the end in V)."""
+    netlist = built(ROOT / "build" / "extracted" / f"{COUNTER}.spice", "extract")
+    params = {"data": f"{HOLD_DATA_SLEW}n", "clock": f"{HOLD_CLOCK_SLEW}n", "load": f"{HOLD_LOAD}p",
+              "stored": stored, "hold": f"{hold:.6f}n"}
+    output = run_case(folder / name, name, CASES / "hold_si.sp", netlist, params)
+    found = printed(output)
+    for key in ("clock_middle", "data_middle", "q_before", "q_end"):
+        assert key in found, f"{name}: ngspice printed no {key}: {output[-400:]}"
+    vdd = typical().vdd
+    offset = (found["data_middle"] - found["clock_middle"]) / NS
+    assert abs(offset - hold) < 0.001, f"{name}: SI moves {offset:+.4f} ns after CK, not {hold:+.4f} ns"
+    assert abs(found["q_before"] - stored * vdd) <= 0.1 * vdd, f"{name}: the bit does not hold {stored} before CK"
+    delay = found["q_cross"] - found["clock_middle"] if "q_cross" in found else None
+    shown = "no crossing" if delay is None else f"clock to Q {delay / NS:.4f} ns"
+    print(f"{name}: SI moves {offset:+.4f} ns after CK, {shown}, Q ends at {found['q_end']:.3f} V")
+    return delay, found["q_end"]
+
+
+def stores(result, reference, target):
+    """The characterisation guide's pass: Q reaches target within the pushout and ends within 10% of its rail."""
+    delay, end = result
+    vdd = typical().vdd
+    return delay is not None and delay <= (1 + PUSHOUT) * reference and abs(end - target * vdd) <= 0.1 * vdd
+
+
+@pytest.mark.parametrize("edge, stored", [("fall", 0), ("rise", 1)])
+def test_si_hold_second_simulation(tmp_path, edge, stored):
+    hold = liberty_hold("SI", edge)
+    target = 1 - stored
+    print(f"SI {edge}: Liberty hold {hold:+.4f} ns at data {HOLD_DATA_SLEW} ns, CK {HOLD_CLOCK_SLEW} ns, "
+          f"{HOLD_LOAD} pF; the bit holds {stored} and must store {target}")
+
+    # reference with SI long settled
+    reference, end = hold_run(tmp_path, "reference", stored, 1.0)
+    assert reference is not None and abs(end - target * typical().vdd) <= 0.1 * typical().vdd
+
+    # run at the hold and 30 ps earlier
+    at = hold_run(tmp_path, "at_hold", stored, hold)
+    earlier = hold_run(tmp_path, "earlier", stored, hold - EARLIER)
+    assert stores(at, reference, target), f"SI {edge} at the Liberty hold {hold:+.4f} ns loses the {target}"
+    assert not stores(earlier, reference, target), \
+        f"SI {edge} {EARLIER * 1000:.0f} ps before the Liberty hold still stores the {target}"
