@@ -632,9 +632,11 @@ class Checks:
         chosen = {}
         for kind in kinds:
             for (pin, rising), found in groups.items():
-                edge = "rise" if rising else "fall"
-                names = [f"{pin} {edge} event {index}" for index in range(len(found))]
+                names = [f"{pin} {'rise' if rising else 'fall'} event {index}" for index in range(len(found))]
                 values = {name: screened[f"{kind} {name} at the centre"] for name in names}
+
+                # A hold run starts from the event's after-state and moves the pin back, so its edge is the other one.
+                edge = "rise" if rising == (kind == "setup") else "fall"
                 chosen[(kind, pin, edge)] = worst(values)
                 self.context.log.append(f"{kind} of {pin} {edge}: screened {len(names)} side states, kept "
                                         f"{chosen[(kind, pin, edge)]}")
