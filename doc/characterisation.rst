@@ -92,7 +92,7 @@ Each constraint is a bisection of at most 6 steps in a bracket seeded by the clo
 ==============================  ====================================  ==================================================
 Check                           Liberty                               How it is found
 ==============================  ====================================  ==================================================
-Setup and hold of a data pin    ``setup_rising``, ``hold_rising``     Every side state in which the pin's edge changes what the next clock edge stores is searched at the centre of the 3 by 3 table, and the largest value's side state fills the table. Side states that differ only in pins that change neither stored value are searched once
+Setup and hold of a data pin    ``setup_rising``, ``hold_rising``     Every side state in which the pin's edge changes what the next clock edge stores is searched at the centre of the 3 by 3 table, and the largest value's side state fills the table. Side states that differ only in pins that change neither stored value are searched once. A setup is filed under the edge that brings the new value, and a hold under the edge that takes it away after the clock
 Recovery and removal            ``recovery_rising``,                  The clear ends before or after the clock edge, with a 1 waiting at the data inputs
                                 ``removal_rising``
 Clock high and low widths       ``min_pulse_width``                   A high pulse stores a 1. A low pulse follows a change of the data while the clock is high
@@ -192,7 +192,7 @@ Each input's arc has one side state, every other input low. EN_N is slow to rais
 Sequential results
 ~~~~~~~~~~~~~~~~~~
 
-These figures come from ``make`` at commit 7abb38b (the views committed there), on the extracted netlists. Delays are at an input slew of 0.15 ns and each cell's middle load (20 fF for the hit latch, 10 fF for the counter bit), and constraints at 0.15 ns on both pins.
+These figures come from ``make`` at commit 7abb38b (the views committed there), on the extracted netlists, but for the hold of T rising, which comes from ``make`` at commit a41cf0e. Delays are at an input slew of 0.15 ns and each cell's middle load (20 fF for the hit latch, 10 fF for the counter bit), and constraints at 0.15 ns on both pins.
 
 =====================  ===============================  ========  ========
 Cell                   Figure                           tt (ps)   ss (ps)
@@ -203,7 +203,7 @@ Cell                   Figure                           tt (ps)   ss (ps)
 ``opwor_count_bit_1``  T to TO rising                      205.9     298.7
 ``opwor_count_bit_1``  RST_N to Q falling                  421.5     651.2
 ``opwor_count_bit_1``  Setup of T rising                   367.2     585.4
-``opwor_count_bit_1``  Hold of T rising                   -178.1    -274.7
+``opwor_count_bit_1``  Hold of T rising                   -202.9    -345.3
 ``opwor_count_bit_1``  Setup of SI rising                  199.8     306.0
 ``opwor_count_bit_1``  Setup of RD falling                 263.3     431.5
 ``opwor_count_bit_1``  Recovery of RST_N                   158.6     245.0
@@ -238,7 +238,7 @@ Test file                              What it checks
 ``tests/test_char_constraints.py``     The bisection, and each clock check against a separate ngspice run at one point and 30% short of it
 ``tests/test_char_ratioed.py``         The pseudo-NMOS NOR's static power in two states against an operating point, and its A0 to Y energies against a second transient whose static power comes from operating points
 ``tests/test_proof.py``                The threshold search, the choice of the highest low level and the worst static current, the bench output checks, the finder of the driven NMOS, and the bench's threshold against a second ngspice measure of the same device
-``tests/test_char_sequential.py``      The storage model of both sequential slices and the side states it finds, the bisection ending on a threshold just past its last step, the worst side state picked in both orders, the pass judges, a missing output vector, a garbled waveform, a leakage state that settles in the wrong state and a garbled netlist failing the cell, the setup of SI and clock to Q against one ngspice sweep of the data arrival, and the latch's two checks against HCLR_N against sweeps of their own
+``tests/test_char_sequential.py``      The storage model of both sequential slices and the side states it finds, the bisection ending on a threshold just past its last step, the worst side state picked in both orders, the pass judges, a missing output vector, a garbled waveform, a leakage state that settles in the wrong state and a garbled netlist failing the cell, the setup of SI and clock to Q against one ngspice sweep of the data arrival, SI on each edge at its Liberty hold and 30 ps earlier, and the latch's two checks against HCLR_N against sweeps of their own
 ``tests/test_verilog.py``              The Liberty reader and the Verilog writer, with the pairing of setup and hold into ``$setuphold`` and of recovery and removal into ``$recrem``
 =====================================  ===================================================================================
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This page holds the findings that shaped the Opwor plan, the findings of the review that put the routed block ahead of the sequential cells, the cases found in a later reading of the plan, and the findings of a design review of the rules written for those cases. Each row gives the failing case, how much it matters, what the plan does about it, and the test or signoff run that covers it. Where that test or run does not exist yet, the row is marked not yet covered and names the part that will cover it. Use the table to see why the template, the benches and the flow are as they are, and which check will tell you when a fix stops holding. The findings of the first table come from Design review of the Opwor plan, restated here in brief.
+This page holds the findings that shaped the Opwor plan, the findings of the review that put the routed block ahead of the sequential cells, the cases found in a later reading of the plan, the findings of a design review of the rules written for those cases, and faults found later in the published views. Each row gives the failing case, how much it matters, what the plan does about it, and the test or signoff run that covers it. Where that test or run does not exist yet, the row is marked not yet covered and names the part that will cover it. Use the table to see why the template, the benches and the flow are as they are, and which check will tell you when a fix stops holding. The findings of the first table come from Design review of the Opwor plan, restated here in brief.
 
 Findings that shaped the plan
 -----------------------------
@@ -515,3 +515,19 @@ A first layout of ``opwor_count_bit_1`` on the single-height site drew the clock
      - Minor
      - The template's comment on ``opwor_slice2`` gives the reason, and the slices guide describes the counter bit as double height. The counter bit with driver must be floorplanned against two slices (203 um2) before its issue.
      - Not covered by a test.
+
+Faults found in the views
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 40 25 32
+
+   * - \#
+     - Fault
+     - Fix
+     - Covered by
+   * - 1
+     - Every hold table of ``opwor_count_bit_1`` sat under the opposite data edge, so static timing passed holds that the cell fails.
+     - Filed under the edge that its runs make.
+     - ``tests/test_char_sequential.py``: SI at its Liberty hold on each edge, and 30 ps earlier.

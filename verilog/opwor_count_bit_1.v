@@ -29,12 +29,12 @@ module opwor_count_bit_1 (T, SI, Q, TO, PCLK, CK, RD, HCLR_N, RST_N, EN_N);
 		(RST_N => TO) = 0.466;
 		$setuphold(posedge CK, posedge T, 0.618, 0.051);
 		$setuphold(posedge CK, negedge T, 0.532, 0.051);
-		$setuphold(posedge CK, posedge SI, 0.500, 0.223);
-		$setuphold(posedge CK, negedge SI, 0.500, 0.058);
+		$setuphold(posedge CK, posedge SI, 0.500, 0.058);
+		$setuphold(posedge CK, negedge SI, 0.500, 0.223);
 		$width(posedge CK, 0.517);
 		$width(negedge CK, 0.517);
-		$setuphold(posedge CK, posedge RD, 0.442, 0.138);
-		$setuphold(posedge CK, negedge RD, 0.501, 0.179);
+		$setuphold(posedge CK, posedge RD, 0.442, 0.179);
+		$setuphold(posedge CK, negedge RD, 0.501, 0.138);
 		$recrem(posedge RST_N, posedge CK, 0.413, 0.053);
 		$width(negedge RST_N, 0.452);
 	endspecify
