@@ -28,17 +28,24 @@ def typical():
     return corner
 
 
-def run_case(folder, name, case, netlist, params):
-    """Run the deck body case on netlist at tt in folder, one thread; return ngspice's output."""
+def slow():
+    corner = corners.load()["ss"]
+    assert corner.vdd == 1.08 and corner.temp == 125, f"corner ss is {corner.vdd} V, {corner.temp} C, not 1.08 V, 125 C"
+    return corner
+
+
+def run_case(folder, name, case, netlist, params, corner=None):
+    """Run the deck body case on netlist at corner (tt unless given) in folder, one thread; return ngspice's
+    output."""
     pdk = kit()
-    corner = typical()
+    corner = corner or typical()
     built(netlist, "extract")
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("\n".join(["set num_threads=1"] + corners.osdi_lines(pdk)) + "\n")
 
     # write the run deck
     values = " ".join(f"{key}={value}" for key, value in params.items())
-    lines = [f"* {Path(case).name} on {Path(netlist).name} at tt"] + corner.model_lines(pdk) + [
+    lines = [f"* {Path(case).name} on {Path(netlist).name} at {corner.name}"] + corner.model_lines(pdk) + [
         f".temp {corner.temp}",
         f".param vdd={corner.vdd} {values}",
         f".include {netlist}",

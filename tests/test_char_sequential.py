@@ -19,7 +19,7 @@ from opwor.char.sequential import (
 from opwor.char.units import UnitError
 from opwor.char.waveform import Waveform, WaveformError, read
 from opwor.views import liberty_read, verilog
-from tests.extracted_run import ROOT, built, printed, run_case, typical, write_case
+from tests.extracted_run import ROOT, built, printed, run_case, slow, typical, write_case
 
 COUNTER = "opwor_count_bit_1"
 LATCH = "opwor_hit_latch_1"
@@ -405,18 +405,22 @@ HOLD_LOAD = 0.01
 EARLIER = 0.030
 
 
+def committed_table(process, cell, pin, related, kind, point, **match):
+    """A table of the committed Liberty of process at point, where point names each axis; only grid points."""
+    library = liberty_read.load(ROOT / "lib" / verilog.library_file(process))
+    group = next(item for item in library.cells[cell].find("pin") if item.names == [pin])
+    timing = next(item for item in group.find("timing") if item.get("related_pin") == related
+                  and all(item.get(key) == value for key, value in match.items()))
+    table = library.table(next(item for item in timing.groups if item.kind == kind))
+    for variable, index in zip(table.variables, table.indices):
+        assert point[variable] in index, f"{point[variable]} is not a grid point of {variable} in {kind}"
+    return table.lookup(point)
+
+
 def liberty_hold(pin, edge):
     """The committed tt Liberty's hold of pin moving in edge against CK, at the test's slews, in ns."""
-    library = liberty_read.load(ROOT / "lib" / verilog.TYPICAL)
-    cell = library.cells[COUNTER]
-    group = next(item for item in cell.find("pin") if item.names == [pin])
-    timing = next(item for item in group.find("timing")
-                  if item.get("related_pin") == "CK" and item.get("timing_type") == "hold_rising")
-    table = library.table(next(item for item in timing.groups if item.kind == f"{edge}_constraint"))
-    axes = dict(zip(table.variables, table.indices))
-    assert HOLD_DATA_SLEW in axes["constrained_pin_transition"], "the data slew is not a grid point"
-    assert HOLD_CLOCK_SLEW in axes["related_pin_transition"], "the clock slew is not a grid point"
-    return table.lookup({"constrained_pin_transition": HOLD_DATA_SLEW, "related_pin_transition": HOLD_CLOCK_SLEW})
+    point = {"constrained_pin_transition": HOLD_DATA_SLEW, "related_pin_transition": HOLD_CLOCK_SLEW}
+    return committed_table("tt", COUNTER, pin, "CK", f"{edge}_constraint", point, timing_type="hold_rising")
 
 
 def hold_run(folder, name, stored, hold):
@@ -463,3 +467,94 @@ def test_si_hold_second_simulation(tmp_path, edge, stored):
     assert stores(at, reference, target), f"SI {edge} at the Liberty hold {hold:+.4f} ns loses the {target}"
     assert not stores(earlier, reference, target), \
         f"SI {edge} {EARLIER * 1000:.0f} ps before the Liberty hold still stores the {target}"
+
+
+# figures that depend on the state or history in which the characteriser measures them
+
+# a table lies at or above the run of its slowest state, within signoff's 5%, and no more than 2% below it
+BELOW = 0.02
+ABOVE = 0.05
+
+
+def within(table, run):
+    return (1 - BELOW) * run <= table <= (1 + ABOVE) * run
+
+
+def test_si_capacitance_while_shifting(tmp_path):
+    netlist = built(ROOT / "build" / "extracted" / f"{COUNTER}.spice", "extract")
+    vdd = typical().vdd
+    output = run_case(tmp_path, "si", CASES / "si_capacitance.sp", netlist, {"slew": "0.1n"})
+    found = printed(output)
+    for key in ("charge_rise", "charge_fall", "q_end"):
+        assert key in found, f"ngspice printed no {key}: {output[-400:]}"
+    assert abs(found["q_end"]) <= 0.1 * vdd, "Q moved while SI did"
+
+    # charge over swing against Liberty's capacitance
+    rise, fall = -found["charge_rise"] / vdd, found["charge_fall"] / vdd
+    library = liberty_read.load(ROOT / "lib" / verilog.TYPICAL)
+    pin = next(item for item in library.cells[COUNTER].find("pin") if item.names == ["SI"])
+    table = float(pin.get("capacitance")) * 1e-12
+    print(f"SI with RD and RST_N high, CK low: {rise * 1e15:.3f} fF rising, {fall * 1e15:.3f} fF falling; "
+          f"Liberty {table * 1e15:.3f} fF")
+    assert rise > 0 and fall > 0, "SI drew no charge"
+    assert (1 - BELOW) * max(rise, fall) <= table <= 1.35 * max(rise, fall), \
+        "Liberty's SI capacitance is not the one of a state in which the bit reads SI"
+
+
+def clock_to_q(folder, name, corner, slew, load, side):
+    """CK to Q rising from a stored 0 with side (rd, si, t) settled; returns (delay, transition) in ns."""
+    netlist = built(ROOT / "build" / "extracted" / f"{COUNTER}.spice", "extract")
+    params = {"slew": f"{slew}n", "load": f"{load}p", **side}
+    output = run_case(folder / name, name, CASES / "clock_to_q.sp", netlist, params, corner)
+    found = printed(output)
+    for key in ("q_before", "clock_middle", "q_middle", "q_low", "q_high", "q_end"):
+        assert key in found, f"{name}: ngspice printed no {key}: {output[-400:]}"
+    assert found["q_before"] <= 0.1 * corner.vdd and found["q_end"] >= 0.9 * corner.vdd, f"{name}: Q did not rise"
+    delay, transition = (found["q_middle"] - found["clock_middle"]) / NS, (found["q_high"] - found["q_low"]) / NS
+    print(f"{name} at {corner.name}: CK to Q {delay * 1000:.1f} ps, transition {transition * 1000:.1f} ps")
+    return delay, transition
+
+
+def test_clock_to_q_rise_transition_at_ss(tmp_path):
+    corner, slew, load = slow(), 0.15, 0.001
+    runs = {"shift": clock_to_q(tmp_path, "shift", corner, slew, load, {"rd": 1, "si": 1, "t": 0}),
+            "count": clock_to_q(tmp_path, "count", corner, slew, load, {"rd": 0, "si": 0, "t": 1})}
+    point = {"input_net_transition": slew, "total_output_net_capacitance": load}
+    delay = committed_table("ss", COUNTER, "Q", "CK", "cell_rise", point)
+    transition = committed_table("ss", COUNTER, "Q", "CK", "rise_transition", point)
+    print(f"Liberty at ss: CK to Q {delay * 1000:.1f} ps, transition {transition * 1000:.1f} ps")
+
+    # each table against the slowest state of its own figure
+    assert within(delay, max(found[0] for found in runs.values())), "CK to Q delay is not the slowest state's"
+    assert within(transition, max(found[1] for found in runs.values())), \
+        "CK to Q transition is not the slowest state's"
+
+
+def latch_clear(folder, name, slew, load, held):
+    """HCLR_N falls after a set with HIT held high or raised again; returns (delay, transition) in ns."""
+    netlist = built(ROOT / "build" / "extracted" / f"{LATCH}.spice", "extract")
+    vdd = typical().vdd
+    output = run_case(folder / name, name, CASES / "latch_clear_held.sp", netlist,
+                      {"slew": f"{slew}n", "load": f"{load}p", "held": held})
+    found = printed(output)
+    for key in ("q_before", "clear_middle", "q_middle", "q_low", "q_high", "q_end"):
+        assert key in found, f"{name}: ngspice printed no {key}: {output[-400:]}"
+    assert found["q_before"] >= 0.9 * vdd and found["q_end"] <= 0.1 * vdd, f"{name}: the latch was not cleared"
+    delay, transition = (found["q_middle"] - found["clear_middle"]) / NS, (found["q_low"] - found["q_high"]) / NS
+    print(f"{name}: HCLR_N to Q {delay * 1000:.1f} ps, transition {transition * 1000:.1f} ps")
+    return delay, transition
+
+
+@pytest.mark.parametrize("slew", [0.02, 1.0])
+def test_latch_clear_with_hit_held(tmp_path, slew):
+    load = 0.02
+    held = latch_clear(tmp_path, "held", slew, load, 1)
+    raised = latch_clear(tmp_path, "raised", slew, load, 0)
+    point = {"input_net_transition": slew, "total_output_net_capacitance": load}
+    delay = committed_table("tt", LATCH, "Q", "HCLR_N", "cell_fall", point, when="HIT")
+    transition = committed_table("tt", LATCH, "Q", "HCLR_N", "fall_transition", point, when="HIT")
+    print(f"Liberty when HIT at {slew} ns: HCLR_N to Q {delay * 1000:.1f} ps, transition {transition * 1000:.1f} ps")
+
+    # both histories satisfy the when, so each table takes the slower
+    assert within(delay, max(held[0], raised[0])), "the clear's delay is not the slower history's"
+    assert within(transition, max(held[1], raised[1])), "the clear's transition is not the slower history's"
