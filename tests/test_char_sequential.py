@@ -85,8 +85,10 @@ def test_latch_machine():
     print(f"{LATCH}: HCLR_N events {kinds}")
     assert kinds == [("HCLR_N", "clear"), ("HCLR_N", "preset")]
 
-    # HIT is the preset, so the clear keeps a side state with HIT high and one with HIT low
-    assert sorted(event.before["HIT"] for event in found if event.kind == "clear") == [0, 1]
+    # HIT is the preset, so the clear keeps a side state with HIT high and one with HIT low, and the one with HIT
+    # high comes with HIT held from the set and with HIT raised again after it
+    assert sorted((event.before["HIT"], event.held) for event in found if event.kind == "clear") == \
+        [(0, False), (1, False), (1, True)]
 
 
 # search and picks
@@ -130,7 +132,7 @@ def test_worst_tie_and_empty():
         worst({})
 
 
-def fake_arc_plan(order):
+def fake_arc_plan(order, transitions=(0.1 * NS, 0.1 * NS)):
     """An arc plan whose measured values come from two events with unequal delays, in the given order."""
     cell = cell_description.load(COUNTER)
     plan = SequentialArcPlan.__new__(SequentialArcPlan)
@@ -145,7 +147,7 @@ def fake_arc_plan(order):
             for row in range(len(cell.slews)):
                 for column in range(len(cell.loads)):
                     yield index, row, column, "rise", {"delay": delays[index] + row * 1e-12,
-                                                       "transition": 0.1 * NS, "energy": 1e-15}
+                                                       "transition": transitions[index], "energy": 1e-15 * index}
     plan.measured = measured
     return plan
 
@@ -156,6 +158,20 @@ def test_arc_table_takes_slowest_side(order):
     print(f"order {order}: delay {arc['rise']['delay'][0][0]:.4f} ns, sides {arc['rise']['sides']}")
     assert arc["rise"]["delay"][0][0] == pytest.approx(0.30)
     assert len(arc["rise"]["sides"]) == 1
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_arc_transition_takes_slowest_transition(order):
+    arc = fake_arc_plan(order, (0.12 * NS, 0.10 * NS)).arc()
+    print(f"order {order}: delay {arc['rise']['delay'][0][0]:.4f} ns, transition "
+          f"{arc['rise']['transition'][0][0]:.4f} ns, energy {arc['rise']['energy'][0][0]:.4g} pJ, "
+          f"sides {arc['rise']['sides']}")
+
+    # the faster state's slower transition, with the slower state's delay and energy
+    assert arc["rise"]["delay"][0][0] == pytest.approx(0.30)
+    assert arc["rise"]["transition"][0][0] == pytest.approx(0.12)
+    assert arc["rise"]["energy"][0][0] == pytest.approx(0.001)
+    assert len(arc["rise"]["sides"]) == 2
 
 
 # judges and figures

@@ -10,12 +10,13 @@ import pytest
 from opwor.char import cell as cell_description
 from opwor.char import liberty, logic, measure, units, waveform
 from opwor.char.cell import CellError
-from opwor.char.characterise import Leakage, PinPlan
+from opwor.char.characterise import Leakage, PinPlan, capacitance_states, pin_states
 from opwor.char.corners import Corner, CornerError, liberty_suffix
 from opwor.char.liberty import LibertyError
 from opwor.char.logic import Function, FunctionError
 from opwor.char.measure import Edge, MeasureError
 from opwor.char.runner import Pool, RunError, fatal_lines
+from opwor.char.sequential import Machine, quiet_event, quiet_events
 from opwor.char.units import UnitError
 from opwor.char.waveform import Waveform, WaveformError
 from opwor.netlist import NetlistError, number
@@ -930,6 +931,80 @@ def test_pin_plan_slews(name, pin, count):
     assert len(plan.slews) == count
     if count > 1:
         assert plan.slews == [slew * 1e-9 for slew in cell.slews]
+
+
+@pytest.mark.parametrize("name, pin, count, high", [
+    ("opwor_pseudo_nor8_1", "A0", 8, 1),
+    ("opwor_pseudo_nor8_1", "EN_N", 8, 1),
+    ("opwor_pseudo_nor8_1", "PCLK", 1, 0),
+    ("opwor_domino_or8_1", "PCLK", 1, 0),
+])
+def test_capacitance_states_least_quiet(name, pin, count, high):
+    cell = cell_description.load(name)
+    states = capacitance_states(cell, pin)
+    print(f"pins: {name} {pin} capacitance in {len(states)} states: {states[:2]}")
+    assert len(states) == count
+    assert all(sum(state.values()) == high for state in states)
+    assert all(cell.outputs["Y"]({**state, pin: 0}) == cell.outputs["Y"]({**state, pin: 1}) for state in states)
+
+
+def test_capacitance_states_domino_data():
+    cell = cell_description.load("opwor_domino_or8_1")
+    states = capacitance_states(cell, "A0")
+    print(f"pins: domino A0 capacitance in {states}")
+    assert states == [state for _, state in pin_states(cell, "A0")]
+    assert [sum(state.values()) for state in states] == [0, 1] and all(not state["PCLK"] for state in states)
+
+
+def test_capacitance_states_none_quiet():
+    cell = SimpleNamespace(name="xor2", kind="combinational", used=["A", "B"], outputs={"Y": Function("A^B")})
+    refused(MeasureError, lambda: capacitance_states(cell, "A"), "xor2", "no quiet state")
+
+
+def test_sequential_quiet_states_reach_reading_state():
+    cell = cell_description.load("opwor_count_bit_1")
+    machine = Machine(cell)
+    found = quiet_events(cell, machine, "SI")
+    first = quiet_event(cell, machine, "SI")
+    print(f"pins: SI quiet in {len(found)} states, energy state {first.before} IQ={first.state}")
+    assert len(found) == 24
+    assert (first.before["RD"], first.before["RST_N"], first.state) == (0, 1, 0), "the energy state moved"
+    assert any(event.before["RD"] and event.before["RST_N"] and not event.before["CK"] for event in found), \
+        "no quiet state reads SI"
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_pin_capacitance_takes_largest(order):
+    cell = cell_description.load("opwor_pseudo_nor8_1")
+    plan = PinPlan(SimpleNamespace(cell=cell, vdd=VDD, log=[]), "A0")
+    plan.pin = "A"
+    scales = [1.0, 3.0]
+    plan.results, runs = {}, []
+    for index in order:
+        wave = pin_wave()
+        wave.columns["i(v_a)"] = wave.columns["i(v_a)"] * scales[index]
+        key = f"state {index}"
+        plan.results[key] = wave
+        runs.append(SimpleNamespace(key=key, edges=[Edge("A", True, 1.0 * NS, 2.0 * NS),
+                                                    Edge("A", False, 2.0 * NS, 3.0 * NS)]))
+    rise, fall = plan.capacitance(runs)
+    wanted = 3.0 * PIN_CURRENT * 0.099 * NS / VDD
+    print(f"order {order}: {rise:.6e} F rising, {fall:.6e} F falling, hand {wanted:.6e} F; {plan.context.log}")
+    close(rise, wanted)
+    close(fall, wanted)
+
+
+def test_pin_capacitance_missing_current():
+    cell = cell_description.load("opwor_pseudo_nor8_1")
+    plan = PinPlan(SimpleNamespace(cell=cell, vdd=VDD, log=[]), "A0")
+    plan.pin = "A"
+    wave = pin_wave()
+    del wave.columns["i(v_a)"]
+    plan.results = {"state 0": wave}
+    run = SimpleNamespace(key="state 0", edges=[Edge("A", True, 1.0 * NS, 2.0 * NS),
+                                                Edge("A", False, 2.0 * NS, 3.0 * NS)])
+    refused(MeasureError, lambda: plan.capacitance([run]), "A rise", "no vector i(v_a)")
+    print("a run without the pin's current fails")
 
 
 # SPICE values

@@ -306,29 +306,34 @@ class ArcPlan:
         self.phase = "table"
 
     def arc(self):
-        """Tables that keep the slowest side state at every point."""
+        """Tables that keep, at every point, the side state with the slowest delay for the delay and the energy,
+        and the one with the slowest transition for the transition."""
         cell = self.context.cell
         tables = {}
         for index, row, column, edge, values in self.measured():
             table = tables.setdefault(edge, {})
-            best = table.get((row, column))
-            if best is None or values["delay"] > best[1]["delay"]:
-                table[(row, column)] = (index, values)
+            delay, transition = table.get((row, column), (None, None))
+            if delay is None or values["delay"] > delay[1]["delay"]:
+                delay = (index, values)
+            if transition is None or (values["transition"], values["delay"]) > \
+                    (transition[1]["transition"], transition[1]["delay"]):
+                transition = (index, values)
+            table[(row, column)] = (delay, transition)
 
         arc = {"pin": self.output, "related": self.related, "sense": self.sense, "type": self.kind}
         if self.when:
             arc["when"] = self.when
         for edge, table in sorted(tables.items()):
-            def grid(name, scale):
-                return [[table[(row, column)][1][name] / scale for column in range(len(cell.loads))]
+            def grid(name, scale, kept=0):
+                return [[table[(row, column)][kept][1][name] / scale for column in range(len(cell.loads))]
                         for row in range(len(cell.slews))]
             what = f"{self.related} to {self.output} {edge}"
-            worst = sorted({table[point][0] for point in table})
+            worst = sorted({table[point][kept][0] for point in table for kept in (0, 1)})
             arc[edge] = {
                 "delay": units.check_table(grid("delay", NS), "time", f"{what} delay"),
-                "transition": units.check_table(grid("transition", NS), "time", f"{what} transition"),
+                "transition": units.check_table(grid("transition", NS, 1), "time", f"{what} transition"),
                 "energy": units.check_table(grid("energy", PJ), "energy", f"{what} energy"),
-                "sides": [self.side_when(index) for index in worst],
+                "sides": list(dict.fromkeys(self.side_when(index) for index in worst)),
             }
         return arc
 
@@ -336,12 +341,13 @@ class ArcPlan:
 # pins
 
 def pin_states(cell, pin):
-    """States of the other used inputs in which moving pin leaves every output still, with their when.
+    """States of the other used inputs in which moving pin leaves every output still, with their when, in which
+    the pin's energy is measured.
 
-    The first state also gives the capacitance. A precharged cell's data input
-    has two: all other inputs low in the precharge, when the rise shares the
-    discharged foot node with the precharged node, and every other state, in
-    which that node is already charged."""
+    A precharged cell's data input has two: all other inputs low in the
+    precharge, when the rise shares the discharged foot node with the
+    precharged node, and every other state, in which that node is already
+    charged."""
     others = [name for name in cell.used if name != pin]
     if not others:
         return [("", {})]
@@ -362,6 +368,26 @@ def pin_states(cell, pin):
     raise MeasureError(f"{cell.name}: {pin} moves an output in every state, so it has no quiet state")
 
 
+def capacitance_states(cell, pin):
+    """States of the other used inputs in which the pin's capacitance is measured, the largest being kept.
+
+    A precharged cell's data input takes its two energy states, because it
+    may move only while the clock is low, and there every state is quiet.
+    Any other input takes each quiet state from which no other input can be
+    lowered with the pin still quiet, because a wide gate has hundreds of
+    quiet states."""
+    others = [name for name in cell.used if name != pin]
+    if not others or pin not in cell.used or (cell.kind == "precharged" and pin != cell.clock):
+        return [state for _, state in pin_states(cell, pin)]
+    quiet = [side for side in logic.states(others)
+             if all(function({**side, pin: 0}) == function({**side, pin: 1}) for function in cell.outputs.values())]
+    if not quiet:
+        raise MeasureError(f"{cell.name}: {pin} moves an output in every state, so it has no quiet state")
+    seen = {tuple(side.values()) for side in quiet}
+    return [side for side in quiet
+            if not any(side[name] and tuple({**side, name: 0}.values()) in seen for name in others)]
+
+
 class PinPlan:
     """Charge over swing and energy of one input, moved up and down in each of its quiet states."""
 
@@ -369,6 +395,8 @@ class PinPlan:
         self.context, self.pin = context, pin
         cell = context.cell
         self.states = pin_states(cell, pin)
+        self.quiet = [state for state in capacitance_states(cell, pin) if state not in
+                      [known for _, known in self.states]]
 
         # A ratioed cell's static current flows while an input ramps, so its pin energy grows with the slew.
         self.slews = [slew * NS for slew in cell.slews] if self.ratioed else [NOMINAL_SLEW]
@@ -380,28 +408,45 @@ class PinPlan:
         cell = self.context.cell
         return cell.kind == "ratioed" and self.pin in cell.used
 
-    def jobs(self):
+    def pin_run(self, key, state, slew):
         cell = self.context.cell
         load = (cell.loads[0] if cell.loads else 0.001) * PF
-        self.runs = []
-        for index, (_, state) in enumerate(self.states):
-            for step, slew in enumerate(self.slews):
-                shapes = {name: hold(value) for name, value in state.items()}
-                width = settle(load)
-                shapes[self.pin] = pulse(FIRST_EDGE, slew, width)
-                fall = FIRST_EDGE + ramp(slew) + width
-                stop = fall + ramp(slew) + settle(load)
-                edges = [Edge(self.pin, True, FIRST_EDGE, fall), Edge(self.pin, False, fall, stop)]
-                self.runs.append(make_run(self.context, f"pin {self.pin} state {index} slew {step}", shapes, load,
-                                          stop, time_step(slew), edges))
+        shapes = {name: hold(value) for name, value in state.items()}
+        width = settle(load)
+        shapes[self.pin] = pulse(FIRST_EDGE, slew, width)
+        fall = FIRST_EDGE + ramp(slew) + width
+        stop = fall + ramp(slew) + settle(load)
+        edges = [Edge(self.pin, True, FIRST_EDGE, fall), Edge(self.pin, False, fall, stop)]
+        return make_run(self.context, key, shapes, load, stop, time_step(slew), edges)
+
+    def jobs(self):
+        self.runs = [self.pin_run(f"pin {self.pin} state {index} slew {step}", state, slew)
+                     for index, (_, state) in enumerate(self.states) for step, slew in enumerate(self.slews)]
+        slew = self.slews[len(self.slews) // 2]
+        self.quiet_runs = [self.pin_run(f"pin {self.pin} quiet {index}", state, slew)
+                           for index, state in enumerate(self.quiet)]
         name = self.pin.lower()
         vectors = [f"v({name})", f"i(v_{name})", "i(vvdd)"]
-        return jobs_for(self.context, f"pin-{self.pin}", self.runs, vectors)
+        return jobs_for(self.context, f"pin-{self.pin}", self.runs + self.quiet_runs, vectors)
+
+    def capacitance(self, runs):
+        """The largest charge over swing over runs, rising and falling, in F."""
+        vdd, pin = self.context.vdd, self.pin
+        rises, falls = [], []
+        for run in runs:
+            wave = self.results[run.key]
+            rises.append(measure.pin(wave, run.edges[0], vdd, f"{pin} rise, {run.key}")["capacitance"])
+            falls.append(measure.pin(wave, run.edges[1], vdd, f"{pin} fall, {run.key}")["capacitance"])
+        self.context.log.append(f"{pin} capacitance: largest of {len(runs)} quiet states, "
+                                f"{max(rises) / PF * 1000:.3f} fF rising and {max(falls) / PF * 1000:.3f} fF falling")
+        return max(rises), max(falls)
 
     def pin_figures(self):
         vdd, pin = self.context.vdd, self.pin
         middle = len(self.slews) // 2
-        energies, capacitance = [], None
+        energies = []
+        capacitance = self.capacitance([self.runs[number * len(self.slews) + middle]
+                                        for number in range(len(self.states))] + self.quiet_runs)
         for number, (when, _) in enumerate(self.states):
             rises, falls, drawn = [], [], {"rise": [], "fall": []}
             for step in range(len(self.slews)):
@@ -409,8 +454,6 @@ class PinPlan:
                 wave = self.results[run.key]
                 rise = measure.pin(wave, run.edges[0], vdd, f"{pin} rise")
                 fall = measure.pin(wave, run.edges[1], vdd, f"{pin} fall")
-                if number == 0 and step == middle:
-                    capacitance = (rise["capacitance"], fall["capacitance"])
                 rises.append(units.pin_energy(rise["energy"] / PJ, rise["drawn"] / PJ, self.ratioed,
                                               f"{pin} rise energy when {when}"))
                 falls.append(units.pin_energy(fall["energy"] / PJ, fall["drawn"] / PJ, self.ratioed,

@@ -50,6 +50,7 @@ class Event:
     start: int
     end: int
     kind: str
+    held: bool = False
 
     @property
     def rising(self):
@@ -110,8 +111,9 @@ class Machine:
                 return inputs
         raise MeasureError(f"{self.cell.name}: no input state loads a 1")
 
-    def sequence(self, state, before, load=0.0):
-        """Input states from time 0 to the side state, and the state there, as a list of (time, inputs)."""
+    def sequence(self, state, before, load=0.0, held=False):
+        """Input states from time 0 to the side state, and the state there, as a list of (time, inputs). A latch's
+        preset returns to the quiet state after the load, or with held stays asserted until the side state."""
         cleared = {name: 0 for name in self.cell.used}
         if not self.clear(cleared):
             raise MeasureError(f"{self.cell.name}: all inputs low does not assert the clear")
@@ -123,7 +125,9 @@ class Machine:
             steps = [(0.0, cleared), (RELEASE, loading), (PREP, {**loading, self.clock: 1}),
                      (PREP + PREP_WIDTH, loading)]
         else:
-            steps = [(0.0, cleared), (RELEASE, quiet), (PREP, self.loader()), (PREP + PREP_WIDTH, quiet)]
+            steps = [(0.0, cleared), (RELEASE, quiet), (PREP, self.loader())]
+            if not held:
+                steps.append((PREP + PREP_WIDTH, quiet))
         steps.append((SIDE + later(load), before))
 
         # follow the state through the steps
@@ -163,6 +167,13 @@ def events(cell, machine, related, output):
                               machine.output(output, after, following), kind)
                 event.state, event.following = state, following
                 found.append(event)
+
+                # A latch set by its preset may see the preset held from the set to the edge, or pulsed and raised
+                # again, and the two leave its internal nodes apart, so both are run.
+                if state and not machine.clock and machine.preset and machine.preset(before):
+                    again = Event(related, before, after, event.start, event.end, kind, held=True)
+                    again.state, again.following = state, following
+                    found.append(again)
     return distinct(machine, found, output)
 
 
@@ -190,9 +201,9 @@ def distinct(machine, found, output):
                     machine.output(output, low_after, event.following) != event.end:
                 continue
             before, after = low_before, low_after
-        if any(item.before == before and item.state == event.state for item in kept):
+        if any(item.before == before and item.state == event.state and item.held == event.held for item in kept):
             continue
-        copy = Event(event.related, before, after, event.start, event.end, event.kind)
+        copy = Event(event.related, before, after, event.start, event.end, event.kind, event.held)
         copy.state, copy.following = event.state, event.following
         kept.append(copy)
     return kept
@@ -200,7 +211,7 @@ def distinct(machine, found, output):
 
 def timeline(machine, event, load):
     """Pin shapes of a run up to the side state, as (time, level) lists."""
-    steps, _ = machine.sequence(event.state, event.before, load)
+    steps, _ = machine.sequence(event.state, event.before, load, event.held)
     shapes = {}
     for name in machine.cell.used:
         points = [(0.0, steps[0][1][name])]
@@ -305,10 +316,10 @@ def arc_plans(context, machine):
 
 # pins
 
-def quiet_event(cell, machine, pin):
-    """A stable state, reached from the clear, in which pin moves up and down and nothing else does."""
+def quiet_events(cell, machine, pin):
+    """Every stable state, reached from the clear, in which pin moves up and down and nothing else does."""
     others = [name for name in cell.used if name != pin]
-    fallback = None
+    found = []
     for side in logic.states(others):
         low, high = {**side, pin: 0}, {**side, pin: 1}
         for state in (0, 1):
@@ -322,16 +333,20 @@ def quiet_event(cell, machine, pin):
                 continue
             event = Event(pin, low, high, 0, 0, "pin")
             event.state = state
-            if not machine.clear(low):
-                return event
-            fallback = fallback or event
-    if fallback:
-        return fallback
-    raise MeasureError(f"{cell.name}: {pin} moves an output or the state in every state")
+            found.append(event)
+    if not found:
+        raise MeasureError(f"{cell.name}: {pin} moves an output or the state in every state")
+    return found
+
+
+def quiet_event(cell, machine, pin):
+    """The first quiet state with the clear inactive, or the first with it asserted where there is none."""
+    found = quiet_events(cell, machine, pin)
+    return next((event for event in found if not machine.clear(event.before)), found[0])
 
 
 class SequentialPinPlan(PinPlan):
-    """Charge over swing and energy of one input, moved up and down in a quiet state after the clear."""
+    """Charge over swing of one input in every quiet state after the clear, and its energy in the first."""
 
     def __init__(self, context, machine, pin):
         self.context, self.pin, self.machine = context, pin, machine
@@ -340,19 +355,21 @@ class SequentialPinPlan(PinPlan):
             self.event = quiet_event(cell, machine, pin)
             names = [name for name in cell.used if name != pin]
             self.states = [(logic.when(self.event.before, names) if names else "", self.event.before)]
+            self.quiet = [event for event in quiet_events(cell, machine, pin)
+                          if (event.before, event.state) != (self.event.before, self.event.state)]
         else:
             self.event = None
             self.states = [("", {})]
+            self.quiet = []
         self.slews = [NOMINAL_SLEW]
         self.results = {}
 
-    def jobs(self):
+    def pin_run(self, key, event, slew):
         cell = self.context.cell
         load = cell.loads[0] * PF
-        slew = self.slews[0]
         width = settle(load)
-        if self.event:
-            shapes = timeline(self.machine, self.event, load)
+        if event:
+            shapes = timeline(self.machine, event, load)
         else:
             shapes = {name: [(0.0, 0)] for name in cell.inputs}
             for name, points in timeline(self.machine, quiet_event(cell, self.machine, cell.used[0]), load).items():
@@ -366,10 +383,16 @@ class SequentialPinPlan(PinPlan):
         move(shapes, self.pin, fall, slew, 0)
         stop = fall + ramp(slew) + settle(load)
         edges = [Edge(self.pin, True, start, fall), Edge(self.pin, False, fall, stop)]
-        self.runs = [make_run(self.context, f"pin {self.pin} state 0 slew 0", shapes, load, stop,
-                              time_step(slew), edges)]
+        return make_run(self.context, key, shapes, load, stop, time_step(slew), edges)
+
+    def jobs(self):
+        slew = self.slews[0]
+        self.runs = [self.pin_run(f"pin {self.pin} state 0 slew 0", self.event, slew)]
+        self.quiet_runs = [self.pin_run(f"pin {self.pin} quiet {index}", event, slew)
+                           for index, event in enumerate(self.quiet)]
         name = self.pin.lower()
-        return jobs_for(self.context, f"pin-{self.pin}", self.runs, [f"v({name})", f"i(v_{name})", "i(vvdd)"])
+        return jobs_for(self.context, f"pin-{self.pin}", self.runs + self.quiet_runs,
+                        [f"v({name})", f"i(v_{name})", "i(vvdd)"])
 
 
 # checks
@@ -411,7 +434,7 @@ def worst(values):
 
 
 def staged(event, inputs):
-    copy = Event(event.related, inputs, inputs, event.start, event.end, event.kind)
+    copy = Event(event.related, inputs, inputs, event.start, event.end, event.kind, event.held)
     copy.state = event.state
     return copy
 
