@@ -96,10 +96,10 @@ Point of the path                   tt (ns)      ss (ns)
 ==================================  ===========  ===========
 HIT rises at the port               0.0000       0.0000
 ``u_or1`` input                     0.0006       0.0006
-``u_or1/Y`` rises                   0.1176       0.1670
-``u_nor/A1``                        0.1201       0.1695
-``u_nor/Y`` falls                   0.2532       0.3906
-ANY_N falls at the port             0.2587       0.3961
+``u_or1/Y`` rises                   0.1189       0.1690
+``u_nor/A1``                        0.1214       0.1715
+``u_nor/Y`` falls                   0.2552       0.3937
+ANY_N falls at the port             0.2607       0.3992
 ==================================  ===========  ===========
 
 The chain in ngspice, at tt, from ``build/block/chain_tt/chain.txt``:
@@ -107,19 +107,19 @@ The chain in ngspice, at tt, from ``build/block/chain_tt/chain.txt``:
 =========================================  ==========
 Figure                                     Value
 =========================================  ==========
-Wire on ``any1`` (lumped)                  16.54 fF
+Wire on ``any1`` (lumped)                  18.12 fF
 Wire on ANY_N (lumped)                     12.52 fF
 Load on ANY_N (SDC)                        20 fF
-HIT10 to ``u_or1/Y``, STA                  0.1176 ns
-HIT10 to ``u_or1/Y``, ngspice              0.1158 ns
-HIT10 to ANY_N falling, STA                0.2587 ns
-HIT10 to ANY_N falling, ngspice            0.2573 ns
-STA over ngspice                           1.005
+HIT10 to ``u_or1/Y``, STA                  0.1189 ns
+HIT10 to ``u_or1/Y``, ngspice              0.1172 ns
+HIT10 to ANY_N falling, STA                0.2607 ns
+HIT10 to ANY_N falling, ngspice            0.2598 ns
+STA over ngspice                           1.004
 =========================================  ==========
 
 Before the wide gates were resized, the worst hit path (from HIT30 through ``u_or3``) took 0.2947 ns at tt and 0.4547 ns at ss (commit 7abb38b).
 
-STA and ngspice agree to 1.4 ps on the whole path, well within the 15% that the chain allows, and both see ANY_N fall. The chain leaves out the wires' resistance and grounds the coupling between nets, which the SPEF holds, and it drives the domino OR's input directly, without the HIT10 wire. Each stage takes about half of the path, so a factor of 2 on either stage moves the path by more than 15%.
+STA and ngspice agree to 0.9 ps on the whole path, well within the 15% that the chain allows, and both see ANY_N fall. The chain leaves out the wires' resistance and grounds the coupling between nets, which the SPEF holds, and it drives the domino OR's input directly, without the HIT10 wire. Each stage takes about half of the path, so a factor of 2 on either stage moves the path by more than 15%.
 
 Area
 ----

@@ -66,15 +66,15 @@ What is measured
    * - Figure
      - How it is measured
    * - Delay and transition
-     - For each input and output that the function links, every side state of the other inputs in which the input alone moves the output is found from the function. Where there are more than two, each is simulated once at the middle of the table, and the two slowest for each output edge are kept. The kept side states are then simulated over the whole table, and each point takes the slowest of them, with its own transition and energy.
+     - For each input and output that the function links, every side state of the other inputs in which the input alone moves the output is found from the function. Where there are more than two, each is simulated once at the middle of the table, and the two slowest for each output edge are kept. The kept side states are then simulated over the whole table. At each point the delay and the energy come from the side state with the slowest delay, and the transition is the slowest transition of the kept side states, which can come from the other one.
    * - Precharged arcs
      - A data input rises with the clock high, after a precharge of 1 ns with every input low, so only the output's rising edge has a table. The clock rises and falls with the data inputs held in each side state, which gives both edges of the clock arc.
    * - Arc energy
      - The energy drawn from VDD over the edge's window, less the static current of the state before the edge (up to the output's 50% point) and of the state after it, and less the load's C times VDD squared on a rising output, where the supply charges the load. In a ratioed cell the input opens and closes the static path, so the split is at the input's 50% point.
    * - Pin capacitance
-     - The pin rises and falls with a 0.1 ns slew in a state where no output moves. The charge that its source delivers on each edge, divided by the supply, gives the rise and fall capacitance, and ``capacitance`` is the larger of the two.
+     - The pin rises and falls with a 0.1 ns slew in each of its quiet states, the states in which no output and no stored state moves. A ratioed cell's logic input uses the middle slew of its tables. The charge that its source delivers on each edge, divided by the supply, gives the rise and fall capacitance, each the largest over the quiet states, and ``capacitance`` is the larger of the two. A sequential cell's input is run in every quiet state that the clear and the load reach, so its capacitance comes from a state in which the cell reads it (SI of the counter bit while RD and RST_N are high and CK is low). A precharged cell's data input is run in its two energy states, because it may move only while the clock is low, and there every state is quiet. Any other input is run in each quiet state from which no other input can be lowered with the pin still quiet, which for the pseudo-NMOS NOR is every state with one other input high. Over all 255 quiet states of its A0 and of its EN_N at tt, the largest lies in such a state. That run was made once, when this rule was written, and is not part of CI.
    * - Pin energy
-     - The energy from VDD on the same two edges, less the static current. A precharged cell's data input has two groups. With the clock low and every other input low, its rise shares the foot node, which the last evaluation discharged, with the precharged node. In every other state that node is already charged. A ratioed cell's logic inputs are run at every slew of the delay tables, and their energy is a table over the input slew, because the static current changes gradually while the input ramps. Its pass-through buses keep a single figure.
+     - The energy from VDD on the same two edges, less the static current, in one quiet state, which the ``when`` of its ``internal_power`` names. A precharged cell's data input has two groups. With the clock low and every other input low, its rise shares the foot node, which the last evaluation discharged, with the precharged node. In every other state that node is already charged. A ratioed cell's logic inputs are run at every slew of the delay tables, and their energy is a table over the input slew, because the static current changes gradually while the input ramps. Its pass-through buses keep a single figure.
    * - Leakage
      - An operating point in every state of the inputs that the functions read, with each output started at its functional value, because a node held by a keeper also has a false solution. The power is summed over every source, the inputs included, because gate leakage from a high input is a real share of it. In a ratioed cell this is the static current of the state, contention included, and it goes into that state's ``leakage_power``.
    * - Clock checks of a precharged cell
@@ -85,7 +85,7 @@ Sequential cells
 
 Every run of a flip-flop or a latch starts with its clear asserted, so the stored state is known, and then loads the state that the run needs. A flip-flop is loaded by one clock pulse with a data state that stores a 1, and a latch by a pulse of its preset. The side state is applied 2.0 ns into the run, and the measured edge comes 0.6 ns later. The side state moves later by 30 ps for each femtofarad of load, and the measured edge by 60 ps, so that a heavily loaded output has settled after the load of the state and again after the side state.
 
-The side states of an arc are found from the ``[state]`` table and the output functions. They are every stable input state and stored state, reachable from the clear in this way, in which the related pin's edge moves the output. A clock edge gives a ``rising_edge`` arc, a clear gives a ``clear`` arc, a preset gives a ``preset`` arc, and an edge that leaves the state alone gives a ``combinational`` arc (T to TO of the counter bit). The end of a latch's clear with its preset still asserted sets the latch again. That is a violation of the latch's check against its clear, so it gets no arc. Where an output edge has more than two side states, each is simulated once at the middle of the table and the two slowest are kept, as for the other cells.
+The side states of an arc are found from the ``[state]`` table and the output functions. They are every stable input state and stored state, reachable from the clear in this way, in which the related pin's edge moves the output. A clock edge gives a ``rising_edge`` arc, a clear gives a ``clear`` arc, a preset gives a ``preset`` arc, and an edge that leaves the state alone gives a ``combinational`` arc (T to TO of the counter bit). The end of a latch's clear with its preset still asserted sets the latch again. That is a violation of the latch's check against its clear, so it gets no arc. A latch set by its preset reaches a side state in which the preset is asserted in two ways: with the preset held from the set to the measured edge, or with the preset pulsed for the set and asserted again at the side state. The two leave the latch's inner nodes at different levels, so both are run as side states of the arc, and the tables keep the slower (the clear of the hit latch with HIT high). Where an output edge has more than two side states, each is simulated once at the middle of the table and the two slowest are kept, as for the other cells.
 
 Each constraint is a bisection of at most 6 steps in a bracket seeded by the clock-to-output delay (``rising_edge`` for a flip-flop, ``preset`` for a latch), and each bracket's ends are checked first. What counts as a pass is given in the section Timing checks of the sequential slices of the slices guide. Each bisection runs on its own, one deck for each run, so that no bisection waits for the slowest run of another, and the checks of one cell search side by side.
 
@@ -119,7 +119,7 @@ A setup and a hold on the same edges become one ``$setuphold``, and a recovery a
 Results
 -------
 
-These figures come from ``python -m opwor.char`` on the extracted netlists of the sizes that the wide-gate study chose, at the corner named, the results that ``make views`` publishes. The delays are at an input slew of 0.15 ns and a load of 0.02 pF.
+These figures come from ``python -m opwor.char`` on the extracted netlists of the sizes that the wide-gate study chose, at the corner named, the results that ``make views`` publishes. The input capacitances, each the largest over the pin's quiet states, come from ``make`` at commit a992996. The delays are at an input slew of 0.15 ns and a load of 0.02 pF.
 
 .. list-table::
    :header-rows: 1
@@ -138,8 +138,8 @@ These figures come from ``python -m opwor.char`` on the extracted netlists of th
      - 193.7
      - 272.0
    * - A0 capacitance, rise and fall (fF)
-     - 1.42, 1.76
-     - 1.43, 1.73
+     - 1.74, 1.76
+     - 1.72, 1.73
    * - PCLK capacitance (fF)
      - 7.83
      - 7.58
@@ -178,8 +178,8 @@ The slowest side state of the PCLK rise is a single high input, and of the PCLK 
      - 21.2, 0.7
      - 19.2, 3.0
    * - A0 capacitance (fF)
-     - 2.19
-     - 2.09
+     - 2.22
+     - 2.12
    * - EN_N capacitance (fF)
      - 5.49
      - 5.35
@@ -192,7 +192,7 @@ Each input's arc has one side state, every other input low. EN_N is slow to rais
 Sequential results
 ~~~~~~~~~~~~~~~~~~
 
-These figures come from ``make`` at commit 7abb38b (the views committed there), on the extracted netlists, but for the hold of T rising, which comes from ``make`` at commit a41cf0e. Delays are at an input slew of 0.15 ns and each cell's middle load (20 fF for the hit latch, 10 fF for the counter bit), and constraints at 0.15 ns on both pins.
+These figures come from ``make`` at commit 7abb38b (the views committed there), on the extracted netlists, but for two that later fixes to the characteriser changed: the hold of T rising comes from ``make`` at commit a41cf0e, and the hit latch's clear with HIT high, which is now the run with HIT held from the set, from ``make`` at commit a992996. Delays are at an input slew of 0.15 ns and each cell's middle load (20 fF for the hit latch, 10 fF for the counter bit), and constraints at 0.15 ns on both pins.
 
 =====================  ===============================  ========  ========
 Cell                   Figure                           tt (ps)   ss (ps)
@@ -213,19 +213,19 @@ Cell                   Figure                           tt (ps)   ss (ps)
 ``opwor_count_bit_1``  RST_N low width                     183.3     243.3
 ``opwor_hit_latch_1``  HIT to Q rising                     197.9     286.5
 ``opwor_hit_latch_1``  HCLR_N to Q falling, HIT low        211.1     302.8
-``opwor_hit_latch_1``  HCLR_N to Q falling, HIT high       218.1     312.3
+``opwor_hit_latch_1``  HCLR_N to Q falling, HIT high       221.5     318.3
 ``opwor_hit_latch_1``  HIT low before HCLR_N rises        -150.2    -207.0
 ``opwor_hit_latch_1``  HIT rising after HCLR_N rises         3.6     -15.8
 ``opwor_hit_latch_1``  HIT high width                      154.0     218.0
 ``opwor_hit_latch_1``  HCLR_N low width                    196.0     251.5
 =====================  ===============================  ========  ========
 
-The counter bit's clock to Q of about 0.40 ns at tt comes from five stages after the clock (two clock inverters, the slave gate, S to QN and QN to Q) and from the 52.9 fF of wiring that the double-height layout adds. Its negative holds mean that the data may change that long before the clock edge without being lost.
+SI of the counter bit takes 8.22 fF at tt and 8.28 fF at ss, in the shift state with CK low, where the bit reads it (``make`` at commit a992996). With RD low it takes 2.16 fF. The counter bit's clock to Q of about 0.40 ns at tt comes from five stages after the clock (two clock inverters, the slave gate, S to QN and QN to Q) and from the 52.9 fF of wiring that the double-height layout adds. Its negative holds mean that the data may change that long before the clock edge without being lost.
 
 Run cost
 --------
 
-One corner takes 2,945 transient analyses (737 for the domino OR, 275 for the pseudo-NMOS NOR, 277 for the hit latch, 1,650 for the counter bit, 6 for the tap slice) and 1,077 operating points, within the plan's budget of 3,500 transients for each corner. ``python -m opwor.char`` prints the count of each cell and corner as it goes. The wall and core time of the ``characterisation`` stage are printed by ``.ci/run`` and recorded on the CI budget page.
+One corner takes 3,125 transient analyses (737 for the domino OR, 338 for the pseudo-NMOS NOR, 303 for the hit latch, 1,741 for the counter bit, 6 for the tap slice) and 1,077 operating points, within the plan's budget of 3,500 transients for each corner (``make`` at commit a992996). ``python -m opwor.char`` prints the count of each cell and corner as it goes. The wall and core time of the ``characterisation`` stage are printed by ``.ci/run`` and recorded on the CI budget page.
 
 Tests
 -----
@@ -233,12 +233,12 @@ Tests
 =====================================  ===================================================================================
 Test file                              What it checks
 =====================================  ===================================================================================
-``tests/test_char_units.py``           Waveform reading, threshold crossings, delay, transition, energy and charge on synthetic waveforms, the choice of the slowest side state, unit ranges, functions, cell descriptions, ngspice error detection, leakage output parsing and the Liberty writer's checks
+``tests/test_char_units.py``           Waveform reading, threshold crossings, delay, transition, energy and charge on synthetic waveforms, the choice of the slowest side state, the states in which a pin's capacitance is measured and the largest of them picked in both orders, unit ranges, functions, cell descriptions, ngspice error detection, leakage output parsing and the Liberty writer's checks
 ``tests/test_char_checks.py``          Pin capacitance against the extracted capacitors, energy against a hand calculation on a switch cell, leakage against a separate operating point, and table values between grid points against direct ngspice runs
 ``tests/test_char_constraints.py``     The bisection, and each clock check against a separate ngspice run at one point and 30% short of it
 ``tests/test_char_ratioed.py``         The pseudo-NMOS NOR's static power in two states against an operating point, and its A0 to Y energies against a second transient whose static power comes from operating points
 ``tests/test_proof.py``                The threshold search, the choice of the highest low level and the worst static current, the bench output checks, the finder of the driven NMOS, and the bench's threshold against a second ngspice measure of the same device
-``tests/test_char_sequential.py``      The storage model of both sequential slices and the side states it finds, the bisection ending on a threshold just past its last step, the worst side state picked in both orders, the pass judges, a missing output vector, a garbled waveform, a leakage state that settles in the wrong state and a garbled netlist failing the cell, the setup of SI and clock to Q against one ngspice sweep of the data arrival, SI on each edge at its Liberty hold and 30 ps earlier, and the latch's two checks against HCLR_N against sweeps of their own
+``tests/test_char_sequential.py``      The storage model of both sequential slices and the side states it finds, the transition table taken from the slowest transition in both orders, the bisection ending on a threshold just past its last step, the worst side state picked in both orders, the pass judges, a missing output vector, a garbled waveform, a leakage state that settles in the wrong state and a garbled netlist failing the cell, the setup of SI and clock to Q against one ngspice sweep of the data arrival, SI on each edge at its Liberty hold and 30 ps earlier, SI's capacitance while the bit shifts, CK to Q rising at ss in the shift and the count state, the latch's clear with HIT held from the set and with HIT raised again, and the latch's two checks against HCLR_N against sweeps of their own
 ``tests/test_verilog.py``              The Liberty reader and the Verilog writer, with the pairing of setup and hold into ``$setuphold`` and of recovery and removal into ``$recrem``
 =====================================  ===================================================================================
 

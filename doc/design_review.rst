@@ -531,3 +531,7 @@ Faults found in the views
      - Every hold table of ``opwor_count_bit_1`` sat under the opposite data edge, so static timing passed holds that the cell fails.
      - Filed under the edge that its runs make.
      - ``tests/test_char_sequential.py``: SI at its Liberty hold on each edge, and 30 ps earlier.
+   * - 2
+     - SI's capacitance, the CK to Q transition and the latch's clear with HIT high came from states that were not the worst allowed.
+     - Largest over the quiet states, slowest transition, both histories.
+     - Three tests in ``tests/test_char_sequential.py``, each against ngspice.

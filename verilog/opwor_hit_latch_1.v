@@ -20,7 +20,7 @@ module opwor_hit_latch_1 (HIT, Q, PCLK, CK, RD, HCLR_N, RST_N, EN_N);
 	// delays in ns at 0.1 ns input slew and 0.02 pF load, from opwor_typ_1p20V_25C
 	specify
 		(HIT => Q) = 0.178;
-		(HCLR_N => Q) = 0.196;
+		(HCLR_N => Q) = 0.200;
 		// Liberty gives -0.066 ns, clamped to 0
 		$setup(negedge HIT, posedge HCLR_N, 0.000);
 		$hold(posedge HCLR_N, posedge HIT, 0.562);
