@@ -78,7 +78,7 @@ What is measured
    * - Leakage
      - An operating point in every state of the inputs that the functions read, with each output started at its functional value, because a node held by a keeper also has a false solution. The power is summed over every source, the inputs included, because gate leakage from a high input is a real share of it. In a ratioed cell this is the static current of the state, contention included, and it goes into that state's ``leakage_power``.
    * - Clock checks of a precharged cell
-     - The setup of a falling input and the minimum clock low width, as defined in the section Domino OR timing checks of the design review page. Each point is a bisection that first checks both ends of its bracket and then halves it 6 times, and it reports the passing end.
+     - The setup of a falling input and the minimum clock low width, as defined in the section Domino OR timing checks of the design review page. Each point is a bisection that first checks both ends of its bracket and then halves it 6 times, and it reports the passing end. Every constraint is searched with the middle load of the cell's table on each output (20 fF for the domino OR and the hit latch, 10 fF for the counter bit). A lighter load can lengthen a constraint. The low width is measured with 20 fF on Y and the input that discharged X falling with a 0.1 ns edge. With a lighter load or a faster edge X is lower at the rise of PCLK, but Y still falls and stays low.
 
 Sequential cells
 ----------------
@@ -87,7 +87,7 @@ Every run of a flip-flop or a latch starts with its clear asserted, so the store
 
 The side states of an arc are found from the ``[state]`` table and the output functions. They are every stable input state and stored state, reachable from the clear in this way, in which the related pin's edge moves the output. A clock edge gives a ``rising_edge`` arc, a clear gives a ``clear`` arc, a preset gives a ``preset`` arc, and an edge that leaves the state alone gives a ``combinational`` arc (T to TO of the counter bit). The end of a latch's clear with its preset still asserted sets the latch again. That is a violation of the latch's check against its clear, so it gets no arc. A latch set by its preset reaches a side state in which the preset is asserted in two ways: with the preset held from the set to the measured edge, or with the preset pulsed for the set and asserted again at the side state. The two leave the latch's inner nodes at different levels, so both are run as side states of the arc, and the tables keep the slower (the clear of the hit latch with HIT high). Where an output edge has more than two side states, each is simulated once at the middle of the table and the two slowest are kept, as for the other cells.
 
-Each constraint is a bisection of at most 6 steps in a bracket seeded by the clock-to-output delay (``rising_edge`` for a flip-flop, ``preset`` for a latch), and each bracket's ends are checked first. What counts as a pass is given in the section Timing checks of the sequential slices of the slices guide. Each bisection runs on its own, one deck for each run, so that no bisection waits for the slowest run of another, and the checks of one cell search side by side.
+Each constraint is a bisection of at most 6 steps in a bracket seeded by the clock-to-output delay (``rising_edge`` for a flip-flop, ``preset`` for a latch), and each bracket's ends are checked first. Every constraint is searched with the middle load of the cell's table on each output (20 fF for the domino OR and the hit latch, 10 fF for the counter bit). A lighter load can lengthen a constraint. What counts as a pass is given in the section Timing checks of the sequential slices of the slices guide. Each bisection runs on its own, one deck for each run, so that no bisection waits for the slowest run of another, and the checks of one cell search side by side.
 
 ==============================  ====================================  ==================================================
 Check                           Liberty                               How it is found

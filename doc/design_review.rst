@@ -354,7 +354,7 @@ In the second case, A0 is high from 1.2 ns to 2.0 ns in an evaluate phase and di
    * - 110
      - Never falls, 94.5% at the end
 
-X recharges only if PCLK stays low for about 120 ps or more. Between that and about 200 ps, Y still reports the old hit for part of the next evaluate phase. The table judges the low width on Y, as it was first defined, and is kept as a record. How fast Y falls depends on its load, which a minimum pulse width cannot index, so the low width below is defined on X. The late fall of Y is the PCLK-to-Y fall arc, which step 5 of the event cycle waits for. Note that with 100 ps ramps PCLK reaches 0 V only for widths of 167 ps and more.
+X recharges only if PCLK stays low for about 120 ps or more. Between that and about 200 ps, Y still reports the old hit for part of the next evaluate phase. The table judges the low width on Y, as it was first defined, and is kept as a record. The low width below is defined on X at the rise of PCLK. The level of X there also depends on the load on Y and on the edge of the input that discharged X, so the width is stated with the load and the edge that it was measured with. The late fall of Y is the PCLK-to-Y fall arc, which step 5 of the event cycle waits for. Note that with 100 ps ramps PCLK reaches 0 V only for widths of 167 ps and more.
 
 The characteriser must measure the following at every corner, with the plan's constraint tables and bisection, and write them to Liberty and to the Verilog specify blocks. Where a check can be negative, the bisection bracket extends below zero instead of starting from the clock-to-output delay.
 
@@ -366,7 +366,7 @@ The characteriser must measure the following at every corner, with the plan's co
      - Measured as
      - Written as
    * - Minimum PCLK low width
-     - The shortest low pulse, after an evaluation in which one input discharged X, for which X is at least 90% of VDD when PCLK crosses 50% on its rise and Y then falls without rising again. The input that discharged X stays high through the precharge and falls at the setup of a falling input, which covers a pixel latch's Q that is still high in the precharge of the event cycle
+     - The shortest low pulse, after an evaluation in which one input discharged X, for which X is at least 90% of VDD when PCLK crosses 50% on its rise and Y then falls without rising again. The input that discharged X stays high through the precharge and falls at the setup of a falling input, which covers a pixel latch's Q that is still high in the precharge of the event cycle. Measured with 20 fF on Y and the discharging input falling with a 0.1 ns edge. With a lighter load or a faster edge X is lower at the rise, but Y still falls and stays low
      - ``min_pulse_width`` on PCLK in Liberty, ``$width(negedge PCLK)`` in Verilog
    * - Minimum PCLK high width
      - The shortest high pulse in which one input that is high before PCLK rises keeps Y above 90% of VDD for at least the minimum HIT pulse width of ``opwor_hit_latch_1``
