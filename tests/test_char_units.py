@@ -965,7 +965,7 @@ def test_sequential_quiet_states_reach_reading_state():
     cell = cell_description.load("opwor_count_bit_1")
     machine = Machine(cell)
     found = quiet_events(cell, machine, "SI")
-    first = quiet_event(cell, machine, "SI")
+    first = quiet_event(machine, found)
     print(f"pins: SI quiet in {len(found)} states, energy state {first.before} IQ={first.state}")
     assert len(found) == 24
     assert (first.before["RD"], first.before["RST_N"], first.state) == (0, 1, 0), "the energy state moved"

@@ -362,10 +362,16 @@ def pin_states(cell, pin):
         if busy:
             states.append(("|".join([cell.clock] + data), busy))
         return states
-    for side in logic.states(others):
-        if all(function({**side, pin: 0}) == function({**side, pin: 1}) for function in cell.outputs.values()):
-            return [("", side)]
-    raise MeasureError(f"{cell.name}: {pin} moves an output in every state, so it has no quiet state")
+    return [("", quiet_sides(cell, pin, others)[0])]
+
+
+def quiet_sides(cell, pin, others):
+    """Every state of others, in the order of logic.states, in which moving pin leaves every output still."""
+    quiet = [side for side in logic.states(others)
+             if all(function({**side, pin: 0}) == function({**side, pin: 1}) for function in cell.outputs.values())]
+    if not quiet:
+        raise MeasureError(f"{cell.name}: {pin} moves an output in every state, so it has no quiet state")
+    return quiet
 
 
 def capacitance_states(cell, pin):
@@ -379,10 +385,7 @@ def capacitance_states(cell, pin):
     others = [name for name in cell.used if name != pin]
     if not others or pin not in cell.used or (cell.kind == "precharged" and pin != cell.clock):
         return [state for _, state in pin_states(cell, pin)]
-    quiet = [side for side in logic.states(others)
-             if all(function({**side, pin: 0}) == function({**side, pin: 1}) for function in cell.outputs.values())]
-    if not quiet:
-        raise MeasureError(f"{cell.name}: {pin} moves an output in every state, so it has no quiet state")
+    quiet = quiet_sides(cell, pin, others)
     seen = {tuple(side.values()) for side in quiet}
     return [side for side in quiet
             if not any(side[name] and tuple({**side, name: 0}.values()) in seen for name in others)]

@@ -339,9 +339,9 @@ def quiet_events(cell, machine, pin):
     return found
 
 
-def quiet_event(cell, machine, pin):
-    """The first quiet state with the clear inactive, or the first with it asserted where there is none."""
-    found = quiet_events(cell, machine, pin)
+def quiet_event(machine, found):
+    """The first of the quiet states found with the clear inactive, or the first with it asserted where there is
+    none."""
     return next((event for event in found if not machine.clear(event.before)), found[0])
 
 
@@ -352,11 +352,11 @@ class SequentialPinPlan(PinPlan):
         self.context, self.pin, self.machine = context, pin, machine
         cell = context.cell
         if pin in cell.used:
-            self.event = quiet_event(cell, machine, pin)
+            found = quiet_events(cell, machine, pin)
+            self.event = quiet_event(machine, found)
             names = [name for name in cell.used if name != pin]
             self.states = [(logic.when(self.event.before, names) if names else "", self.event.before)]
-            self.quiet = [event for event in quiet_events(cell, machine, pin)
-                          if (event.before, event.state) != (self.event.before, self.event.state)]
+            self.quiet = [event for event in found if event is not self.event]
         else:
             self.event = None
             self.states = [("", {})]
@@ -372,8 +372,8 @@ class SequentialPinPlan(PinPlan):
             shapes = timeline(self.machine, event, load)
         else:
             shapes = {name: [(0.0, 0)] for name in cell.inputs}
-            for name, points in timeline(self.machine, quiet_event(cell, self.machine, cell.used[0]), load).items():
-                shapes[name] = points
+            settled = quiet_event(self.machine, quiet_events(cell, self.machine, cell.used[0]))
+            shapes.update(timeline(self.machine, settled, load))
         shapes.setdefault(self.pin, [(0.0, 0)])
         if shapes[self.pin][-1][1] != 0:
             raise MeasureError(f"{cell.name}: {self.pin} is not low in its quiet state")
