@@ -534,4 +534,4 @@ Faults found in the views
    * - 2
      - SI's capacitance, the CK to Q transition and the latch's clear with HIT high came from states that were not the worst allowed.
      - Largest over the quiet states, slowest transition, both histories.
-     - Three tests in ``tests/test_char_sequential.py``, each against ngspice.
+     - ``test_si_capacitance_while_shifting``, ``test_clock_to_q_rise_transition_at_ss`` and ``test_latch_clear_with_hit_held``, against ngspice.
